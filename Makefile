@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+LEAVES := fuse_pair bl_load sense_latch level_shifter supply_guard ref_leg
+BLOCKS := $(LEAVES) column
+
+XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists symbols benches clean
+
+all: netlists rtl benches
+
+include mk/rtl.mk
+
+BENCH_PINS := patterns read_normal read_current
+
+benches: $(BENCH_PINS:%=build/benches/%_pins.sp)
+
+build/benches/%_pins.sp: benches/timeline.py
+	python3 benches/timeline.py $* build/benches
+
+netlists: $(BLOCKS:%=build/xschem/%.spice)
+
+symbols: $(BLOCKS:%=xschem/%.sym)
+
+build/xschem $(HOME)/.xschem:
+	mkdir -p $@
+
+# make_symbol writes the symbol beside its schematic
+xschem/%.sym: xschem/%.sch | $(HOME)/.xschem
+	$(XSCHEM) --command 'make_symbol [file normalize $<]' $<
+	test -s $@
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -o build/xschem -N $*.spice $<
+	test -s $@
+
+build/xschem/column.spice: $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch)
+
+clean:
+	rm -rf build xschem/*.sym

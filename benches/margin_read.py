@@ -1,0 +1,142 @@
+"""Margin-read threshold of one column with its shifters, reference leg, guard and control, by bisection of the bench resistor."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import ngspice_run  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+LEAVES = ("fuse_pair", "bl_load", "sense_latch", "level_shifter", "supply_guard", "ref_leg")
+PINS = ("a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe")
+CONTROLS = ("SBT", "SBC", "WBT", "WBC", "PCH", "REFT", "REFC", "SAE", "PRE", "PVAL")
+STEPS = 9
+
+
+def bisect(passes, low, high, steps=STEPS):
+    """The resistance where passes() turns from False (below) to True (above), on a log scale."""
+    if passes(low) or not passes(high):
+        raise ngspice_run.SimulationFailed(f"the threshold is not between {low:g} and {high:g} ohm")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        low, high = (low, middle) if passes(middle) else (middle, high)
+    return math.sqrt(low * high)
+
+
+def zero_crossing(points):
+    """The first x where y goes from below zero to zero or above, interpolated; points is [(x, y)] in rising x."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 < 0 <= y1:
+            return x0 + (x1 - x0) * (-y0) / (y1 - y0)
+    raise ngspice_run.SimulationFailed("the bit lines do not cross in the sweep")
+
+
+def column_only(text):
+    """The column netlist less the leaf subcircuits, which the sign-off netlist defines."""
+    kept, skip = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt" and words[1] in LEAVES:
+            skip = True
+        if not skip:
+            kept.append(line)
+        if skip and words[:1] and words[0].lower() == ".ends":
+            skip = False
+    return "\n".join(kept) + "\n"
+
+
+def circuit(side, ohms):
+    """One column on control column 0; the bench resistor sits between FSOURCE and the tested link's top."""
+    folder = ngspice_run.folder()
+    (folder / "column_only.spice").write_text(column_only((ROOT / "build/xschem/column.spice").read_text()))
+    control = ["a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe", "rwlt", "rwlc"]
+    for name in CONTROLS + ("PT", "PC"):
+        control += [f"{name.lower()}_0"] + [f"{name.lower()}_open{i}" for i in range(1, 8)]
+    tested, other = ("ft", "fc") if side == "true" else ("fc", "ft")
+    lines = [
+        f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
+        f'.include "{folder / "column_only.spice"}"',
+        f'.include "{ROOT / "build/rtl/efuse_ctrl.spice"}"',
+        "v_vdd vdd_source 0 {vdd}", "r_vdd vdd_source vdd 0.5",
+        "v_fsource fsource_source 0 0", "r_fsource fsource_source fsource 1",
+        *(f"x_drive_{pin} {pin} pin_{pin} vdd 0 sg13g2_buf_2" for pin in PINS),
+        "xctrl " + " ".join(control) + " vdd 0 efuse_ctrl",
+        "xguard novdd fsource vdd 0 supply_guard",
+        "xref nref fsource 0 ref_leg",
+        "xcol ft fc pd pdb rwlt rwlc " + " ".join(f"{name.lower()}_0" for name in CONTROLS) + " nref dout vdd 0 column",
+        "xshift_t pt_0 novdd pd fsource vdd 0 level_shifter",
+        "xshift_c pc_0 novdd pdb fsource vdd 0 level_shifter",
+        "x_load dout load vdd 0 sg13g2_inv_1",
+        "xwire_rwlt rwlt 0 cparasitic C=120f", "xwire_rwlc rwlc 0 cparasitic C=120f",
+        "xwire_nref nref 0 cparasitic C=90f", "xwire_novdd novdd 0 cparasitic C=90f",
+        f"r_bench fsource {tested} {ohms:.6g}", f"r_intact fsource {other} 1m",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pin_sources(din, margin_levels):
+    """A margin read of column 0: controls set at 2 ns, RWL at 3 ns, STROBE 9 to 11 ns, RWL falls at 12 ns."""
+    def pwl(points):
+        return "pwl(" + " ".join(f"{time}n {{{level}*vdd}}" for time, level in points) + ")"
+    steady = {"a_0": 0, "a_1": 0, "a_2": 0, "pgm": 0}
+    lines = [f"v_{pin} pin_{pin} 0 0" for pin in steady]
+    lines.append(f"v_din pin_din 0 {pwl([(0, 0), (2, 0), (2.15, din)])}")
+    lines.append(f"v_margin pin_margin 0 {pwl([(0, 0), (2, 0), (2.15, margin_levels)])}")
+    lines.append(f"v_rwl pin_rwl 0 {pwl([(0, 0), (3, 0), (3.15, 1), (12, 1), (12.15, 0)])}")
+    lines.append(f"v_strobe pin_strobe 0 {pwl([(0, 0), (9, 0), (9.15, 1), (11, 1), (11.15, 0)])}")
+    return "\n".join(lines) + "\n"
+
+
+def side_din(side):
+    return 1 if side == "true" else 0
+
+
+def read_passes(side, ohms, tag):
+    """A fresh margin read: True where DOUT returns DIN, that is where the link reads as blown."""
+    din = side_din(side)
+    body = circuit(side, ohms) + pin_sources(din, 1) + (
+        ".tran 20p 13n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at=11.8n\n"
+        "print dout_v\n.endc\n")
+    level = ngspice_run.run(f"{tag}", body, wanted=["dout_v"])["dout_v"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if 0.3 * vdd < level < 0.7 * vdd:
+        raise ngspice_run.SimulationFailed(f"{tag}: DOUT at mid-rail ({level:.3f} V)")
+    return (level > vdd / 2) == bool(din)
+
+
+def dc_threshold(side):
+    """The bench resistance where BL and BLB cross in operating points of a margin read held static."""
+    din = side_din(side)
+    static = "\n".join([*(f"v_{pin} pin_{pin} 0 0" for pin in ("a_0", "a_1", "a_2", "pgm", "strobe")),
+                        f"v_din pin_din 0 {{{din}*vdd}}", "v_margin pin_margin 0 {vdd}", "v_rwl pin_rwl 0 {vdd}"]) + "\n"
+    tested, other = ("bl", "blb") if side == "true" else ("blb", "bl")
+    body = circuit(side, 1000) + static + (
+        f".control\ndc r_bench 1000 12000 100\nlet d = v(xcol.{tested}) - v(xcol.{other})\n"
+        "let k = 0\nwhile k < length(d)\n  echo \"sweep $&k $&d[k]\"\n  let k = k + 1\nend\n.endc\n")
+    text = (ngspice_run.folder() / f"dc_{side}.log")
+    ngspice_run.run(f"dc_{side}", body)
+    points = [(1000 + 100 * int(k), float(y)) for k, y in re.findall(r"^sweep (\d+) (\S+)$", text.read_text(), re.M)]
+    if len(points) < 10:
+        raise ngspice_run.SimulationFailed(f"dc_{side}: the sweep printed {len(points)} points")
+    return zero_crossing(points)
+
+
+def main():
+    errors = 0
+    for side in ("true", "complement"):
+        dc = dc_threshold(side)
+        print(f"rth_dc_kohm = {dc / 1000:.4f}")
+        counter = iter(range(100))
+        found = bisect(lambda ohms: read_passes(side, ohms, f"{side}_{next(counter)}"), 0.6 * dc, 1.6 * dc)
+        print(f"rth_kohm = {found / 1000:.4f}")
+        errors += read_passes(side, 0.95 * found, f"{side}_below")
+        errors += not read_passes(side, 1.05 * found, f"{side}_above")
+    print(f"edge_errors = {errors}")
+
+
+if __name__ == "__main__":
+    main()

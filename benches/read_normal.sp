@@ -1,0 +1,85 @@
+* read_normal: normal reads of links blown to 1 kohm, 2 kohm, 10 kohm and 1 Mohm on either side
+
+.include ../build/benches/read_normal_pins.sp
+.include ../spice/efuse_array.spice
+
+* supplies
+v_vdd vdd_source 0 {vdd}
+r_vdd vdd_source vdd 0.5
+r_fsource fsource_set fsource 1
+
+* pins through kit buffers
+x_drive_a_0 a_0 pin_a_0 vdd 0 sg13g2_buf_2
+x_drive_a_1 a_1 pin_a_1 vdd 0 sg13g2_buf_2
+x_drive_a_2 a_2 pin_a_2 vdd 0 sg13g2_buf_2
+x_drive_din din pin_din vdd 0 sg13g2_buf_2
+x_drive_pgm pgm pin_pgm vdd 0 sg13g2_buf_2
+x_drive_margin margin pin_margin vdd 0 sg13g2_buf_2
+x_drive_rwl rwl pin_rwl vdd 0 sg13g2_buf_2
+x_drive_strobe strobe pin_strobe vdd 0 sg13g2_buf_2
+
+* macro
+xdut vdd 0 fsource a_0 a_1 a_2 din pgm margin rwl strobe dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7
++ ft_0 ft_1 ft_2 ft_3 ft_4 ft_5 ft_6 ft_7 fc_0 fc_1 fc_2 fc_3 fc_4 fc_5 fc_6 fc_7 efuse_array
+
+* dout loads
+x_load_0 load_0 dout_0 vdd 0 sg13g2_inv_1
+x_load_1 load_1 dout_1 vdd 0 sg13g2_inv_1
+x_load_2 load_2 dout_2 vdd 0 sg13g2_inv_1
+x_load_3 load_3 dout_3 vdd 0 sg13g2_inv_1
+x_load_4 load_4 dout_4 vdd 0 sg13g2_inv_1
+x_load_5 load_5 dout_5 vdd 0 sg13g2_inv_1
+x_load_6 load_6 dout_6 vdd 0 sg13g2_inv_1
+x_load_7 load_7 dout_7 vdd 0 sg13g2_inv_1
+
+* blown links as bench resistors, the true link on even columns
+r_blown_0 fsource ft_0 1k
+r_intact_0 fsource fc_0 10m
+r_blown_1 fsource fc_1 1k
+r_intact_1 fsource ft_1 10m
+r_blown_2 fsource ft_2 2k
+r_intact_2 fsource fc_2 10m
+r_blown_3 fsource fc_3 2k
+r_intact_3 fsource ft_3 10m
+r_blown_4 fsource ft_4 10k
+r_intact_4 fsource fc_4 10m
+r_blown_5 fsource fc_5 10k
+r_intact_5 fsource ft_5 10m
+r_blown_6 fsource ft_6 1meg
+r_intact_6 fsource fc_6 10m
+r_blown_7 fsource fc_7 1meg
+r_intact_7 fsource ft_7 10m
+
+.save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb
+.tran 50p {t_end}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let dout_0 = v(dout_0)
+let dout_1 = v(dout_1)
+let dout_2 = v(dout_2)
+let dout_3 = v(dout_3)
+let dout_4 = v(dout_4)
+let dout_5 = v(dout_5)
+let dout_6 = v(dout_6)
+let dout_7 = v(dout_7)
+let bl_0 = v(xdut.xcol0.bl)
+let bl_1 = v(xdut.xcol1.bl)
+let bl_2 = v(xdut.xcol2.bl)
+let bl_3 = v(xdut.xcol3.bl)
+let bl_4 = v(xdut.xcol4.bl)
+let bl_5 = v(xdut.xcol5.bl)
+let bl_6 = v(xdut.xcol6.bl)
+let bl_7 = v(xdut.xcol7.bl)
+let blb_0 = v(xdut.xcol0.blb)
+let blb_1 = v(xdut.xcol1.blb)
+let blb_2 = v(xdut.xcol2.blb)
+let blb_3 = v(xdut.xcol3.blb)
+let blb_4 = v(xdut.xcol4.blb)
+let blb_5 = v(xdut.xcol5.blb)
+let blb_6 = v(xdut.xcol6.blb)
+let blb_7 = v(xdut.xcol7.blb)
+wrdata waves.txt dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 bl_0 bl_1 bl_2 bl_3 bl_4 bl_5 bl_6 bl_7 blb_0 blb_1 blb_2 blb_3 blb_4 blb_5 blb_6 blb_7
+.endc

@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import timeline  # noqa: E402
+
+
+def write(path, names, rows):
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def ramp_table(tmp_path, columns):
+    """time 0 to 20 ns in 0.1 ns steps; columns maps a name to a function of time in ns."""
+    times = [step * 0.1e-9 for step in range(201)]
+    names = ["time", *columns]
+    rows = [[time, *(function(time * 1e9) for function in columns.values())] for time in times]
+    return measure.load_table(write(tmp_path / "waves.txt", names, rows))
+
+
+def test_table_and_interpolation(tmp_path):
+    table = ramp_table(tmp_path, {"v(a)": lambda ns: 0.1 * ns})
+    assert measure.value_at(table, "v(a)", 5.05e-9) == pytest.approx(0.505, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(table, "v(a)", 30e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(table, "v(b)", 1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "time a\n0 1\n", "time a\n0 1\n1e-9 x\n", "time a\n0 1\n1e-9 2 3\n",
+                                  "time a\n1e-9 1\n0 2\n", "a time\n0 1\n1e-9 2\n"])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "waves.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load_table(tmp_path / "absent.txt")
+
+
+def test_logic_levels(tmp_path):
+    table = ramp_table(tmp_path, {"x": lambda ns: 1.2 if ns > 10 else 0.0, "mid": lambda ns: 0.6})
+    assert measure.logic_at(table, "x", 5e-9, 1.2) == 0
+    assert measure.logic_at(table, "x", 15e-9, 1.2) == 1
+    assert measure.logic_at(table, "mid", 15e-9, 1.2) is None
+
+
+def test_crossing_tells_edges_apart(tmp_path):
+    pulse = {"x": lambda ns: 1.2 if 4 < ns < 12 else 0.0}
+    table = ramp_table(tmp_path, pulse)
+    assert measure.crossing(table, "x", 0.6, 0, True) == pytest.approx(4.05e-9, abs=0.06e-9)
+    assert measure.crossing(table, "x", 0.6, 0, False) == pytest.approx(11.95e-9, abs=0.06e-9)
+    assert measure.crossing(table, "x", 0.6, 13e-9, True) is None
+
+
+def test_read_errors_count_wrong_and_mid_rail(tmp_path):
+    table = ramp_table(tmp_path, {"dout_0": lambda ns: 1.2 if ns > 5 else 0.0, "dout_1": lambda ns: 0.6})
+    checks = [{"time": 3.0, "column": 0, "value": 0, "what": "a"}, {"time": 8.0, "column": 0, "value": ["bit", 0, False], "what": "b"},
+              {"time": 8.0, "column": 0, "value": ["hold", 3.0], "what": "c"}, {"time": 8.0, "column": 1, "value": 1, "what": "d"}]
+    wrong = measure.read_errors(table, {"checks": checks}, 1, 1.2)
+    assert [line.split(":")[0] for line in wrong] == ["c", "d"]
+    assert len(measure.read_errors(table, {"checks": checks}, 0, 1.2)) == 3
+
+
+def test_blown_errors_follow_the_pattern(tmp_path):
+    table = ramp_table(tmp_path, {f"blown_{side}{column}": (lambda ns, on=(side == "t") == (column == 0): 1.0 if on else 0.0)
+                                  for side in "tc" for column in range(2)})
+    assert measure.blown_errors(table, 0b01, columns=2) == []
+    assert len(measure.blown_errors(table, 0b10, columns=2)) == 4
+    assert len(measure.blown_errors(table, 0b11, columns=2)) == 2
+
+
+@pytest.mark.parametrize("small", [0, 1])
+def test_smallest_split_either_column(tmp_path, small):
+    splits = {0: 0.08, 1: 0.08}
+    splits[small] = 0.03
+    table = ramp_table(tmp_path, {"bl_0": lambda ns: 0.1 + splits[0], "blb_0": lambda ns: 0.1,
+                                  "bl_1": lambda ns: 0.1, "blb_1": lambda ns: 0.1 + splits[1]})
+    assert measure.smallest_split(table, [5e-9], columns=2) == pytest.approx(0.03, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.smallest_split(table, [], columns=2)
+
+
+def test_access_time_takes_the_last_settling_column(tmp_path):
+    waves = {"dout_0": lambda ns: 1.2 if ns > 7.5 else 0.0, "dout_1": lambda ns: 1.2 if ns < 2.0 else 0.0}
+    table = ramp_table(tmp_path, waves)
+    assert measure.access_time(table, [{"rwl": 1.0}], 1.2, columns=2) == pytest.approx(6.55e-9, abs=0.06e-9)
+    waves["dout_1"] = lambda ns: 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.access_time(ramp_table(tmp_path, waves), [{"rwl": 1.0}], 1.2, columns=2)
+
+
+def test_environment_number(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    assert measure.environment_number("SIGNOFF_VDD") == 1.08
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(measure.MeasureError):
+        measure.environment_number("SIGNOFF_VDD")
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(measure.MeasureError):
+        measure.environment_number("SIGNOFF_VDD")
+
+
+def test_pattern_bits_in_timeline_agree_with_measure():
+    for pattern in (0, 255, 165, 90):
+        for index in range(8):
+            expression = timeline.bit(index).replace("pattern", str(pattern)).replace("floor", "int")
+            assert eval(expression, {"int": lambda x: int(x // 1)}) == measure.pattern_bit(pattern, index)
+
+
+def test_patterns_timeline_checks():
+    line = timeline.patterns()
+    schedule = line.schedule()
+    blank = [check for check in schedule["checks"] if check["value"] in (0, 1)]
+    assert len(blank) == 32
+    assert {check["value"] for check in blank if check["column"] == 3} == {0, 1}
+    assert len(schedule["programs"]) == 8
+    assert schedule["end_ns"] > schedule["programs"][-1]["start"]
+    strobes = [read["strobe"] - read["rwl"] for read in schedule["reads"]]
+    assert set(strobes) == {timeline.STROBE_DELAY}
+
+
+def test_read_normal_timeline_leaves_complements():
+    line = timeline.read_normal([True, False, True, False, True, False, True, False])
+    presets = [check for check in line.checks if check.value in (0, 1) and "margin" in check.what]
+    assert {check.column: check.value for check in presets} == {column: column % 2 for column in range(8)}
+
+
+def test_window_mean_of_a_known_ramp(tmp_path):
+    table = ramp_table(tmp_path, {"i": lambda ns: 1e-4 * ns})
+    assert measure.window_mean(table, "i", 2e-9, 6e-9) == pytest.approx(4e-4, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(table, "i", 6e-9, 2e-9)
+
+
+@pytest.mark.parametrize("large", ["a", "b"])
+def test_largest_leg_in_either_order(tmp_path, large):
+    level = {"a": 90e-6, "b": 90e-6}
+    level[large] = -140e-6
+    table = ramp_table(tmp_path, {name: (lambda ns, value=value: value) for name, value in level.items()})
+    assert measure.largest_leg(table, [{"strobe": 10.0}], ["a", "b"]) == pytest.approx(140e-6, rel=1e-6)
