@@ -1,18 +1,19 @@
 SHELL := /bin/bash
 export TMPDIR := /tmp
+export PDK := ihp-sg13g2
 
 LEAVES := fuse_pair bl_load sense_latch level_shifter supply_guard ref_leg
 BLOCKS := $(LEAVES) column
 
-XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists symbols benches clean
+.PHONY: all netlists symbols benches test read signoff clean
 
 all: netlists rtl benches
 
 include mk/rtl.mk
 
-BENCH_PINS := patterns read_normal read_current
+BENCH_PINS := patterns read_normal read_current program fsource_read
 
 benches: $(BENCH_PINS:%=build/benches/%_pins.sp)
 
@@ -36,6 +37,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem $(HOME)/.xsche
 	test -s $@
 
 build/xschem/column.spice: $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch)
+
+test: all
+	python3 -m pytest -q tests
+
+read: all
+	signoff sim signoff/ditfusetrim.toml read_normal --corner tt
+	cat spec/table.md
+
+signoff: all
+	signoff run signoff/ditfusetrim.toml
 
 clean:
 	rm -rf build xschem/*.sym

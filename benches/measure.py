@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+from timeline import STROBE_WIDTH
+
 HIGH, LOW = 0.7, 0.3
 SCHEDULES = Path(__file__).resolve().parents[1] / "build" / "benches"
 
@@ -92,6 +94,8 @@ def expected(check, pattern, table, vdd):
         return logic_at(table, f"dout_{check['column']}", value[1] * 1e-9, vdd)
     if value in (0, 1):
         return value
+    if isinstance(value, list) and value[0] == "any":
+        return set(value[1])
     raise MeasureError(f"a check holds the value {value!r}")
 
 
@@ -101,7 +105,7 @@ def read_errors(table, schedule, pattern, vdd):
     for check in schedule["checks"]:
         seen = logic_at(table, f"dout_{check['column']}", check["time"] * 1e-9, vdd)
         wanted = expected(check, pattern, table, vdd)
-        if seen is None or seen != wanted:
+        if seen is None or (seen not in wanted if isinstance(wanted, set) else seen != wanted):
             wrong.append(f"{check['what']}: DOUT[{check['column']}] = {seen}, expected {wanted}")
     return wrong
 
@@ -174,6 +178,9 @@ def read_normal(folder):
     for line in wrong:
         print(f"miss: {line}")
     normal = [read for read in schedule["reads"] if not read["margin"]]
+    sampled = (normal[-1]["strobe"] + STROBE_WIDTH + 0.5) * 1e-9
+    word = sum(1 << column for column in range(8) if logic_at(table, f"dout_{column}", sampled, vdd) == 1)
+    print(f"dout_word = {word}")
     print(f"misreads = {len(wrong)}")
     print(f"split_mv = {1000 * smallest_split(table, [read['strobe'] * 1e-9 for read in normal]):.2f}")
     print(f"t_access_ns = {1e9 * access_time(table, normal[:1], vdd):.3f}")
@@ -204,5 +211,59 @@ def read_current(folder):
     print(f"i_vdd_ma = {1e3 * abs(supply):.4f}")
 
 
+def window_peak(table, name, start, end):
+    """The largest magnitude of a vector between two times."""
+    times = [start] + [time for time in table["time"] if start < time < end] + [end]
+    return max(abs(value_at(table, name, time)) for time in times)
+
+
+def program(folder):
+    table = load_table(folder / "waves.txt")
+    schedule = json.loads((SCHEDULES / "program_schedule.json").read_text())
+    vdd = environment_number("SIGNOFF_VDD")
+    links = [f"i_{side}{column}" for column in range(8) for side in "tc"]
+    partner = peak = 0.0
+    for pulse in schedule["programs"]:
+        if pulse["din"] not in ("0", "1"):
+            raise MeasureError(f"a program pulse has DIN = {pulse['din']!r}")
+        side = "t" if pulse["din"] == "1" else "c"
+        own = f"i_{side}{pulse['column']}"
+        start, end = pulse["start"] * 1e-9, (pulse["start"] + pulse["width"]) * 1e-9
+        print(f"i_link_ma = {1e3 * abs(window_mean(table, own, end - 20e-9, end)):.3f}")
+        peak = max(peak, window_peak(table, own, start, end + 5e-9))
+        partner = max(partner, *(window_peak(table, other, start + 5e-9, end) for other in links if other != own))
+    print(f"i_link_peak_ma = {1e3 * peak:.3f}")
+    print(f"i_partner_ua = {1e6 * partner:.3f}")
+    late = schedule["late"]
+    rises = [read["rwl"] * 1e-9 for read in schedule["reads"]]
+    gate = f"pd_{late['column']}"
+    print(f"pd_read_v = {max(abs(value_at(table, gate, time)) for time in rises):.4f}")
+    wrong = read_errors(table, schedule, 0, vdd)
+    for line in wrong:
+        print(f"miss: {line}")
+    print(f"verify_errors = {len(wrong)}")
+
+
+def fsource_read(folder):
+    table = load_table(folder / "waves.txt")
+    schedule = json.loads((SCHEDULES / "fsource_read_schedule.json").read_text())
+    wrong = read_errors(table, schedule, 0, environment_number("SIGNOFF_VDD"))
+    for line in wrong:
+        print(f"miss: {line}")
+    print(f"stale_passes = {len(wrong)}")
+
+
+def supply_order(folder, runs=4):
+    gates = [f"pd_{column}" for column in range(8)] + [f"pdb_{column}" for column in range(8)]
+    fuses = [f"blown_{side}{column}" for side in "tc" for column in range(8)]
+    highest, blown = 0.0, 0
+    for run in range(runs):
+        table = load_table(folder / f"waves_{run}.txt")
+        highest = max(highest, *(max(abs(value) for value in vector(table, gate)) for gate in gates))
+        blown += sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)
+    print(f"blown = {blown}")
+    print(f"pd_max_v = {highest:.4f}")
+
+
 if __name__ == "__main__":
-    {"patterns": patterns, "read_normal": read_normal, "read_current": read_current}[sys.argv[1]](Path(os.environ.get("SIGNOFF_DIR", ".")))
+    {"patterns": patterns, "supply_order": supply_order, "fsource_read": fsource_read, "program": program, "read_normal": read_normal, "read_current": read_current}[sys.argv[1]](Path(os.environ.get("SIGNOFF_DIR", ".")))

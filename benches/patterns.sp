@@ -53,7 +53,7 @@ x_fuse_c7 fsource fc_7 blown_c7 bench_fuse
 
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
 .param pattern=165
-.tran 50p {t_end}
+.tran 1n {t_end}
 
 .control
 set wr_singlescale

@@ -52,7 +52,7 @@ v_amm_t7 ft_7 fsource 0
 v_amm_c7 fc_7 fsource 0
 
 .save v_amm_t0#branch v_amm_c0#branch v_amm_t1#branch v_amm_c1#branch v_amm_t2#branch v_amm_c2#branch v_amm_t3#branch v_amm_c3#branch v_amm_t4#branch v_amm_c4#branch v_amm_t5#branch v_amm_c5#branch v_amm_t6#branch v_amm_c6#branch v_amm_t7#branch v_amm_c7#branch v_amm_ref#branch v_vdd#branch
-.tran 50p {t_end}
+.tran 1n {t_end}
 
 .control
 set wr_singlescale

@@ -51,7 +51,7 @@ r_blown_7 fsource fc_7 1meg
 r_intact_7 fsource ft_7 10m
 
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb
-.tran 50p {t_end}
+.tran 1n {t_end}
 
 .control
 set wr_singlescale

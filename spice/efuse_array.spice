@@ -65,9 +65,8 @@ xcol7 FT_7 FC_7 PD_7 PDB_7 RWLT RWLC SBT_7 SBC_7 WBT_7 WBC_7 PCH_7 REFT_7 REFC_7
 xshift_t7 PT_7 NOVDD PD_7 FSOURCE VDD VSS level_shifter
 xshift_c7 PC_7 NOVDD PDB_7 FSOURCE VDD VSS level_shifter
 
-* row, reference and guard wires across the eight columns
+* row and reference wires across the eight columns
 xwire_rwlt RWLT VSS cparasitic C=120f
 xwire_rwlc RWLC VSS cparasitic C=120f
 xwire_nref NREF VSS cparasitic C=90f
-xwire_novdd NOVDD VSS cparasitic C=90f
 .ends efuse_array

@@ -146,3 +146,21 @@ def test_largest_leg_in_either_order(tmp_path, large):
     level[large] = -140e-6
     table = ramp_table(tmp_path, {name: (lambda ns, value=value: value) for name, value in level.items()})
     assert measure.largest_leg(table, [{"strobe": 10.0}], ["a", "b"]) == pytest.approx(140e-6, rel=1e-6)
+
+
+def test_supply_order_counts_every_run(tmp_path):
+    names = ["time"] + [f"pd_{c}" for c in range(8)] + [f"pdb_{c}" for c in range(8)] + [f"blown_{s}{c}" for s in "tc" for c in range(8)]
+    for run, (gate, fuse) in enumerate([(0.05, 0.0), (0.25, 0.0), (0.1, 1.0), (0.02, 0.0)]):
+        rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]] +
+                [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:]] for time in range(3)]
+        write(tmp_path / f"waves_{run}.txt", names, rows)
+    measure.supply_order(tmp_path)
+
+
+def test_supply_order_figures(tmp_path, capsys):
+    test_supply_order_counts_every_run(tmp_path)
+    text = capsys.readouterr().out
+    assert "blown = 1" in text and "pd_max_v = 0.2500" in text
+    (tmp_path / "waves_3.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.supply_order(tmp_path)
