@@ -64,7 +64,7 @@ def circuit(side, ohms):
         "v_vdd vdd_source 0 {vdd}", "r_vdd vdd_source vdd 0.5",
         "v_fsource fsource_source 0 0", "r_fsource fsource_source fsource 1",
         *(f"x_drive_{pin} {pin} pin_{pin} vdd 0 sg13g2_buf_2" for pin in PINS),
-        "xctrl " + " ".join(control) + " vdd 0 efuse_ctrl",
+        "xctrl vdd 0 " + " ".join(control) + " efuse_ctrl",
         "xguard novdd fsource vdd 0 supply_guard",
         "xref nref fsource 0 ref_leg",
         "xcol ft fc pd pdb rwlt rwlc " + " ".join(f"{name.lower()}_0" for name in CONTROLS) + " nref dout vdd 0 column",

@@ -5,12 +5,12 @@
 + DOUT_5 DOUT_6 DOUT_7 FT_0 FT_1 FT_2 FT_3 FT_4 FT_5 FT_6 FT_7 FC_0 FC_1 FC_2 FC_3 FC_4 FC_5 FC_6 FC_7
 
 * control
-xctrl A_0 A_1 A_2 DIN PGM MARGIN RWL STROBE RWLT RWLC SBT_0 SBT_1 SBT_2 SBT_3 SBT_4 SBT_5 SBT_6 SBT_7 SBC_0
+xctrl VDD VSS A_0 A_1 A_2 DIN PGM MARGIN RWL STROBE RWLT RWLC SBT_0 SBT_1 SBT_2 SBT_3 SBT_4 SBT_5 SBT_6 SBT_7 SBC_0
 + SBC_1 SBC_2 SBC_3 SBC_4 SBC_5 SBC_6 SBC_7 WBT_0 WBT_1 WBT_2 WBT_3 WBT_4 WBT_5 WBT_6 WBT_7 WBC_0 WBC_1 WBC_2
 + WBC_3 WBC_4 WBC_5 WBC_6 WBC_7 PCH_0 PCH_1 PCH_2 PCH_3 PCH_4 PCH_5 PCH_6 PCH_7 REFT_0 REFT_1 REFT_2 REFT_3
 + REFT_4 REFT_5 REFT_6 REFT_7 REFC_0 REFC_1 REFC_2 REFC_3 REFC_4 REFC_5 REFC_6 REFC_7 SAE_0 SAE_1 SAE_2 SAE_3
 + SAE_4 SAE_5 SAE_6 SAE_7 PRE_0 PRE_1 PRE_2 PRE_3 PRE_4 PRE_5 PRE_6 PRE_7 PVAL_0 PVAL_1 PVAL_2 PVAL_3 PVAL_4
-+ PVAL_5 PVAL_6 PVAL_7 PT_0 PT_1 PT_2 PT_3 PT_4 PT_5 PT_6 PT_7 PC_0 PC_1 PC_2 PC_3 PC_4 PC_5 PC_6 PC_7 VDD VSS
++ PVAL_5 PVAL_6 PVAL_7 PT_0 PT_1 PT_2 PT_3 PT_4 PT_5 PT_6 PT_7 PC_0 PC_1 PC_2 PC_3 PC_4 PC_5 PC_6 PC_7
 + efuse_ctrl
 
 * program gate guard and reference leg
