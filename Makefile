@@ -7,7 +7,7 @@ BLOCKS := $(LEAVES) column
 
 XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists symbols benches test read signoff clean
+.PHONY: all netlists symbols benches test read signoff cpu-time clean
 
 all: netlists rtl benches
 
@@ -39,14 +39,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc | build/xschem $(HOME)/.xsche
 build/xschem/column.spice: $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch)
 
 test: all
+	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
 	python3 -m pytest -q tests
 
 read: all
 	signoff sim signoff/ditfusetrim.toml read_normal --corner tt
-	cat spec/table.md
+	cat build/signoff/ditfusetrim.sim.read_normal/spec/table.md
 
 signoff: all
 	signoff run signoff/ditfusetrim.toml
+
+# the record of bench CPU times, from the logs of the last whole sign-off run
+cpu-time:
+	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst
 
 clean:
 	rm -rf build xschem/*.sym

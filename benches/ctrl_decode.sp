@@ -453,6 +453,8 @@ if $timing_failed
   echo a timing measure failed
 end
 print errors
+* the CPU time of the analyses, for the record of bench CPU times
+rusage time
 .endc
 
 .end

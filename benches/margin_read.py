@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("fuse_pair", "bl_load", "sense_latch", "level_shifter", "supply_guard", "ref_leg")
 PINS = ("a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe")
 CONTROLS = ("SBT", "SBC", "WBT", "WBC", "PCH", "REFT", "REFC", "SAE", "PRE", "PVAL")
-STEPS = 9
+STEPS = 7
 
 
 def bisect(passes, low, high, steps=STEPS):
@@ -33,6 +32,17 @@ def zero_crossing(points):
         if y0 < 0 <= y1:
             return x0 + (x1 - x0) * (-y0) / (y1 - y0)
     raise ngspice_run.SimulationFailed("the bit lines do not cross in the sweep")
+
+
+def sweep_points(path):
+    """[(x, y)] of a two-column wrdata file."""
+    try:
+        points = [tuple(map(float, line.split())) for line in Path(path).read_text().splitlines() if line.strip()]
+    except (OSError, ValueError) as error:
+        raise ngspice_run.SimulationFailed(f"{path}: {error}") from None
+    if len(points) < 10 or any(len(point) != 2 for point in points):
+        raise ngspice_run.SimulationFailed(f"{path} holds no sweep of two columns")
+    return points
 
 
 def column_only(text):
@@ -58,6 +68,7 @@ def circuit(side, ohms):
         control += [f"{name.lower()}_0"] + [f"{name.lower()}_open{i}" for i in range(1, 8)]
     tested, other = ("ft", "fc") if side == "true" else ("fc", "ft")
     lines = [
+        ".options reltol=1e-4 trtol=7",
         f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
         f'.include "{folder / "column_only.spice"}"',
         f'.include "{ROOT / "build/rtl/efuse_ctrl.spice"}"',
@@ -70,7 +81,7 @@ def circuit(side, ohms):
         "xcol ft fc pd pdb rwlt rwlc " + " ".join(f"{name.lower()}_0" for name in CONTROLS) + " nref dout vdd 0 column",
         "xshift_t pt_0 novdd pd fsource vdd 0 level_shifter",
         "xshift_c pc_0 novdd pdb fsource vdd 0 level_shifter",
-        "x_load dout load vdd 0 sg13g2_inv_1",
+        "x_load load dout vdd 0 sg13g2_inv_1",
         "xwire_rwlt rwlt 0 cparasitic C=120f", "xwire_rwlc rwlc 0 cparasitic C=120f",
         "xwire_nref nref 0 cparasitic C=90f", "xwire_novdd novdd 0 cparasitic C=90f",
         f"r_bench fsource {tested} {ohms:.6g}", f"r_intact fsource {other} 1m",
@@ -99,12 +110,16 @@ def read_passes(side, ohms, tag):
     """A fresh margin read: True where DOUT returns DIN, that is where the link reads as blown."""
     din = side_din(side)
     body = circuit(side, ohms) + pin_sources(din, 1) + (
-        ".tran 20p 13n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at=11.8n\n"
-        "print dout_v\n.endc\n")
+        ".tran 0.2n 14n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at=13.8n\n"
+        "print dout_v\nrusage time\n.endc\n")
     level = ngspice_run.run(f"{tag}", body, wanted=["dout_v"])["dout_v"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    return decision(level, float(os.environ["SIGNOFF_VDD"]), din)
+
+
+def decision(level, vdd, din):
+    """True where DOUT returns DIN, False where it keeps the fail value, None at mid-rail (a latch still deciding)."""
     if 0.3 * vdd < level < 0.7 * vdd:
-        raise ngspice_run.SimulationFailed(f"{tag}: DOUT at mid-rail ({level:.3f} V)")
+        return None
     return (level > vdd / 2) == bool(din)
 
 
@@ -115,14 +130,18 @@ def dc_threshold(side):
                         f"v_din pin_din 0 {{{din}*vdd}}", "v_margin pin_margin 0 {vdd}", "v_rwl pin_rwl 0 {vdd}"]) + "\n"
     tested, other = ("bl", "blb") if side == "true" else ("blb", "bl")
     body = circuit(side, 1000) + static + (
-        f".control\ndc r_bench 1000 12000 100\nlet d = v(xcol.{tested}) - v(xcol.{other})\n"
-        "let k = 0\nwhile k < length(d)\n  echo \"sweep $&k $&d[k]\"\n  let k = k + 1\nend\n.endc\n")
-    text = (ngspice_run.folder() / f"dc_{side}.log")
+        f".control\nset wr_singlescale\ndc r_bench 1000 12000 100\nlet d = v(xcol.{tested}) - v(xcol.{other})\n"
+        f"wrdata dc_{side}.txt d\nrusage time\n.endc\n")
     ngspice_run.run(f"dc_{side}", body)
-    points = [(1000 + 100 * int(k), float(y)) for k, y in re.findall(r"^sweep (\d+) (\S+)$", text.read_text(), re.M)]
-    if len(points) < 10:
-        raise ngspice_run.SimulationFailed(f"dc_{side}: the sweep printed {len(points)} points")
+    points = sweep_points(ngspice_run.folder() / f"dc_{side}.txt")
     return zero_crossing(points)
+
+
+def shift_pct(found, dc):
+    """The transient threshold's departure from the DC crossing, in percent of the DC crossing."""
+    if not dc > 0 or not found > 0:
+        raise ValueError(f"thresholds must be positive: found {found}, dc {dc}")
+    return 100.0 * (found - dc) / dc
 
 
 def main():
@@ -131,10 +150,11 @@ def main():
         dc = dc_threshold(side)
         print(f"rth_dc_kohm = {dc / 1000:.4f}")
         counter = iter(range(100))
-        found = bisect(lambda ohms: read_passes(side, ohms, f"{side}_{next(counter)}"), 0.6 * dc, 1.6 * dc)
+        found = bisect(lambda ohms: read_passes(side, ohms, f"{side}_{next(counter)}") is True, 0.6 * dc, 1.6 * dc)
         print(f"rth_kohm = {found / 1000:.4f}")
-        errors += read_passes(side, 0.95 * found, f"{side}_below")
-        errors += not read_passes(side, 1.05 * found, f"{side}_above")
+        print(f"rth_shift_pct = {shift_pct(found, dc):.2f}")
+        errors += read_passes(side, 0.95 * found, f"{side}_below") is not False
+        errors += read_passes(side, 1.05 * found, f"{side}_above") is not True
     print(f"edge_errors = {errors}")
 
 

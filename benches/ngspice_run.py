@@ -11,6 +11,10 @@ FAULT = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    r"no such vector|undefined parameter|unable to open|could not find", re.I)
 
 
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = \S+\s*$", re.M)
+TIMES = "ngspice_times.txt"
+
+
 class SimulationFailed(RuntimeError):
     pass
 
@@ -54,7 +58,17 @@ def run(name, body, wanted=(), minutes=20):
     if done.returncode != 0:
         raise SimulationFailed(f"{name}: ngspice exit code {done.returncode}, see {log}")
     values = parse(done.stdout + done.stderr)
+    record_time(name, done.stdout)
     absent = [key for key in wanted if not math.isfinite(values.get(key.lower(), math.nan))]
     if absent:
         raise SimulationFailed(f"{name}: no value for {', '.join(absent)}, see {log}")
     return values
+
+
+def record_time(name, text):
+    """Appends the deck's analysis CPU time (its `rusage time` line) to the run folder's record."""
+    lines = ANALYSIS_TIME.findall(text)
+    if len(lines) != 1:
+        raise SimulationFailed(f"{name}: {len(lines)} lines of analysis time, expected 1 (rusage time)")
+    with open(folder() / TIMES, "a") as record:
+        record.write(f"{name}: {lines[0].strip()}\n")

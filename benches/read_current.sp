@@ -6,6 +6,7 @@
 * supplies
 v_vdd vdd_source 0 {vdd}
 r_vdd vdd_source vdd 0.5
+x_decap vdd 0 cparasitic C=20p
 r_fsource fsource_set fsource 1
 
 * pins through kit buffers
@@ -52,7 +53,8 @@ v_amm_t7 ft_7 fsource 0
 v_amm_c7 fc_7 fsource 0
 
 .save v_amm_t0#branch v_amm_c0#branch v_amm_t1#branch v_amm_c1#branch v_amm_t2#branch v_amm_c2#branch v_amm_t3#branch v_amm_c3#branch v_amm_t4#branch v_amm_c4#branch v_amm_t5#branch v_amm_c5#branch v_amm_t6#branch v_amm_c6#branch v_amm_t7#branch v_amm_c7#branch v_amm_ref#branch v_vdd#branch
-.tran 1n {t_end}
+* steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
+.tran 1n {t_end} 0 0.5n
 
 .control
 set wr_singlescale
@@ -77,4 +79,6 @@ let i_c7 = i(v_amm_c7)
 let i_ref = i(v_amm_ref)
 let i_vdd = i(v_vdd)
 wrdata waves.txt i_t0 i_t1 i_t2 i_t3 i_t4 i_t5 i_t6 i_t7 i_c0 i_c1 i_c2 i_c3 i_c4 i_c5 i_c6 i_c7 i_ref i_vdd
+* the CPU time of the analyses, for the record of bench CPU times
+rusage time
 .endc

@@ -6,6 +6,7 @@
 * supplies
 v_vdd vdd_source 0 {vdd}
 r_vdd vdd_source vdd 0.5
+x_decap vdd 0 cparasitic C=20p
 r_fsource fsource_set fsource 1
 
 * pins through kit buffers
@@ -51,7 +52,8 @@ r_blown_7 fsource fc_7 1meg
 r_intact_7 fsource ft_7 10m
 
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb
-.tran 1n {t_end}
+* steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
+.tran 1n {t_end} 0 0.5n
 
 .control
 set wr_singlescale
@@ -82,4 +84,6 @@ let blb_5 = v(xdut.xcol5.blb)
 let blb_6 = v(xdut.xcol6.blb)
 let blb_7 = v(xdut.xcol7.blb)
 wrdata waves.txt dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 bl_0 bl_1 bl_2 bl_3 bl_4 bl_5 bl_6 bl_7 blb_0 blb_1 blb_2 blb_3 blb_4 blb_5 blb_6 blb_7
+* the CPU time of the analyses, for the record of bench CPU times
+rusage time
 .endc

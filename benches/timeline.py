@@ -16,11 +16,11 @@ RWL_WIDTH = 9.0
 READ_PERIOD = 15.0
 
 # program window, ns
-FSOURCE_RAMP = 20.0
-FSOURCE_SETTLE = 20.0
-PGM_WIDTH = 60.0
-PGM_GAP = 10.0
-FSOURCE_FALL_WAIT = 40.0
+FSOURCE_RAMP = 10.0
+FSOURCE_SETTLE = 10.0
+PGM_WIDTH = 40.0
+PGM_GAP = 5.0
+FSOURCE_FALL_WAIT = 20.0
 
 
 def bit(index):
@@ -114,7 +114,7 @@ class Timeline:
 
 
 def patterns(fsource="fsource"):
-    """Blank screen, every bit programmed in one FSOURCE window, margin verify, two normal reads."""
+    """Blank screen, every bit programmed in one FSOURCE window, margin verify, a normal read."""
     line = Timeline()
     line.now = 2.0
     for column in range(8):
@@ -123,8 +123,7 @@ def patterns(fsource="fsource"):
     line.program(fsource, [(column, bit(column)) for column in range(8)])
     for column in range(8):
         line.read(True, column, bit(column), expect={column: ("bit", column, False)}, hold_others=True)
-    for _ in range(2):
-        line.read(False, expect={column: ("bit", column, False) for column in range(8)})
+    line.read(False, expect={column: ("bit", column, False) for column in range(8)})
     return line
 
 

@@ -1,0 +1,29 @@
+Pattern bench over its CPU budget
+=================================
+
+Failure
+-------
+
+The first tt run of patterns took 6 min 11 s of CPU against the budget of 3 CPU-min. It read
+and wrote 0xA5 with no error.
+
+Cause
+-----
+
+About 62 ms went into each time point. A third of that was matrix factorisation by the
+default sparse solver, and most of the rest was the evaluation of about 1,850 PSP devices,
+four Newton iterations a point. The 15 ns read cycles took 165 points each, and the program
+window was longer than the bench fuse needs.
+
+Fix
+---
+
+The sign-off options select KLU and reltol=2e-3, the program pulses are 40 ns with 5 ns gaps
+and 10 ns FSOURCE ramps, and the bench ends with one normal read. With Gear and trtol=10 the
+same tt run then took 2 min 26 s. After the integration changed to method=trap with
+xmu=0.45, trtol=7 and steps of at most 0.5 ns (note: Transient runs stopped while latches
+switched), one tt run of 0x00 alone took 3 min 26 s of CPU, 203 s of it in the analysis;
+with trtol=10 in the patterns deck alone the analysis took 165 s (three decks running at
+once). The patterns deck sets trtol=10. margin_read, which must resolve millivolts at the
+latch, sets reltol=1e-4 and trtol=7 in its own decks. The CPU time of every run of the
+sign-off is in the record of bench CPU times.

@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import cpu_time  # noqa: E402
+import ngspice_run  # noqa: E402
+
+LOG = "No. of Data Rows : 3854\nTotal analysis time (seconds) = 145.25\nNote: Simulation executed\n"
+
+
+def test_log_seconds_reads_the_analysis_time():
+    assert cpu_time.log_seconds(LOG) == pytest.approx(145.25)
+    assert cpu_time.log_seconds("true_3: Total analysis time (seconds) = 2.5") == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("text", ["", "No. of Data Rows : 3\n", LOG + LOG, "Total analysis time (seconds) = fast\n",
+                                  "Total analysis time (seconds) = -1\n", "Total analysis time (minutes) = 2\n"])
+def test_log_seconds_refuses_a_missing_doubled_or_garbled_time(text):
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.log_seconds(text)
+
+
+def make_runs(spec):
+    deck = spec / "patterns" / "tt_pattern_0"
+    deck.mkdir(parents=True)
+    (deck / "run.log").write_text(LOG)
+    command = spec / "margin_read" / "tt"
+    command.mkdir(parents=True)
+    (command / "command.log").write_text("rth_kohm = 3.3\n")
+    (command / "ngspice_times.txt").write_text(
+        "true_0: Total analysis time (seconds) = 10\ntrue_1: Total analysis time (seconds) = 30\n")
+    return deck, command
+
+
+def test_bench_runs_sum_the_steps_of_a_command_bench(tmp_path):
+    make_runs(tmp_path)
+    rows = cpu_time.bench_runs(tmp_path)
+    assert rows == [("margin_read", "tt", pytest.approx(40.0), 2), ("patterns", "tt_pattern_0", pytest.approx(145.25), 1)]
+
+
+def test_bench_runs_fail_on_a_run_without_a_time(tmp_path):
+    deck, _ = make_runs(tmp_path)
+    (deck / "run.log").write_text("No. of Data Rows : 3854\n")
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.bench_runs(tmp_path)
+    (deck / "run.log").unlink()
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.bench_runs(tmp_path)
+
+
+def test_bench_runs_fail_on_an_empty_spec_folder(tmp_path):
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.bench_runs(tmp_path)
+
+
+def test_document_totals_each_bench_and_names_its_run(tmp_path):
+    make_runs(tmp_path)
+    text = cpu_time.document(cpu_time.bench_runs(tmp_path), "the test run")
+    assert "the test run" in text
+    assert "margin_read  1     0.67     0.67" in text
+    assert "patterns     1     2.42     2.42" in text
+    assert "In all 3.09 CPU-min in 2 runs." in text
+
+
+def test_record_time_appends_one_line_per_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ngspice_run.record_time("true_0", LOG)
+    ngspice_run.record_time("true_1", LOG.replace("145.25", "3.5"))
+    record = (tmp_path / "ngspice_times.txt").read_text().splitlines()
+    assert [cpu_time.log_seconds(line) for line in record] == [pytest.approx(145.25), pytest.approx(3.5)]
+    with pytest.raises(ngspice_run.SimulationFailed):
+        ngspice_run.record_time("true_2", "No. of Data Rows : 3\n")

@@ -1,0 +1,113 @@
+# ditfusetrim
+
+ditfusetrim is an 8-bit one-time-programmable trim store for IHP SG13G2. It is a hard macro
+that holds the production trim word of a radio transceiver (reference, bias and oscillator
+band codes) in eight differential eFuse pairs, and reads the word back with no reference
+voltage.
+
+Each bit is a pair of rsil links. Programming blows the true link for a 1 or the complement
+link for a 0, through an 80 um thick-oxide program device driven from FSOURCE (3.0 to 3.6 V).
+A normal read puts equal strong rhigh loads on both links of every pair, and a PMOS-input
+StrongARM latch in each column compares the two bit lines. A margin read, used on the tester,
+loads one link with a weak load of three strong units and compares it with an rppd reference
+leg of 1.1 kohm under a strong load, so the pass threshold is 3 x 1.1 kohm. The gap between
+that threshold and the 1 kohm that a normal read resolves is the guard band against the
+link's drift over its life.
+
+## Block diagram
+
+```
+ A[2:0] DIN PGM MARGIN RWL STROBE                         FSOURCE
+    |                                                        |
+ +------------+  PT[7:0] PC[7:0]  +---------------+ PD,PDB    |  FT, FC
+ | efuse_ctrl |------------------>| level_shifter |------+    |
+ | kit cells  |                   |   x16         |      |    |
+ |            |  RWLT RWLC        +---------------+      v    v
+ |            |-------------------------------------> +----------+
+ |            |  SBT SBC WBT WBC PCH REFT REFC        |  column  |--> DOUT[7:0]
+ |            |  SAE PRE PVAL                         |   x8     |
+ +------------+-------------------------------------> | fuse_pair|
+        +--------------+ NOVDD   +---------+  NREF    | bl_load  |
+        | supply_guard |-------> | ref_leg |--------> | latch    |
+        +--------------+         +---------+          +----------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V core, 1.08 to 1.32 V |
+| FSOURCE | supply | 3.0 to 3.6 V while programming, VSS (at most 50 mV) while reading |
+| A[2:0] | in | bit address for program and margin read |
+| DIN | in | bit value to program or to verify |
+| PGM | in | program pulse on link (A, DIN) |
+| MARGIN | in | margin read of the link that DIN selects in column A |
+| RWL | in | read cycle; every latch is preset to its fail value at its rise |
+| STROBE | in | latch strobe, 6 ns after RWL |
+| DOUT[7:0] | out | read data, held until the next read |
+
+## Results
+
+The table is spec/table.md of the whole sign-off run of 2026-12-24 on these sources, with
+the patterns deck still at trtol=7 (signoff run signoff/ditfusetrim.toml -j 8). Every figure is from the schematic netlists: no
+layout is drawn yet. Rows marked not measured are not built yet and stand in
+signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Normal read correct for a blown link of 1 kohm or more | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Margin-read threshold | at least 2, at most 5 | 2.7151 | kohm | ff_cold | 2.7151 | 3.8284 | met on the schematic |
+| Margin read fails a link just below its threshold and passes one just above | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Latch input offset sigma, untrimmed, typical, mismatch run | at most 8 | 5.1965 | mV | tt, sigma of 40 samples | 5.1965 | 5.1965 | met on the schematic |
+| Access from RWL to DOUT | at most 10 | 7.561 | ns | ss_hot | 7.561 | 7.561 | met on the schematic |
+| Program current into an intact link | at least 20 | 27.323 | mA | ss_hot | 27.323 | 27.323 | met on the schematic |
+| Read current through any leg | at most 150 | 121.99 | uA | ff_cold | 121.99 | 121.99 | met on the schematic |
+| Read-mode VDD current | at most 3 | 2.0865 | mA | tt | 2.0865 | 2.0865 | met on the schematic |
+| 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, typical | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
+| 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, every corner | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
+| Model against transistors on the margin-read threshold | at most 10 |  | % |  |  |  | not measured |
+| Model estimate of the misread probability, log10, for a 1 kohm blown link | at most -9 |  |  |  |  |  | not measured (stretch) |
+| Self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
+| A link that never passes verify is flagged | at most 0 |  |  |  |  |  | not measured |
+| Outputs known after reset | at most 0 |  |  |  |  |  | not measured |
+| Setup slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations | at most 0 |  |  |  |  |  | not measured |
+| No link blows with FSOURCE up 10 us before VDD, or with VDD removed under FSOURCE | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Every program gate stays below 0.3 V in both supply-order cases, from both shifter states | at most 0.3 | 0.2058 | V | sf_cold | 0.1656 | 0.2058 | met on the schematic |
+| A read with FSOURCE above VSS returns the correct value or the fail value | at most 0 | 0 |  | tt fsource_hold=0.1 | 0 | 0 | met on the schematic |
+| Peak program current into an intact link, against the 110 mA of the FSOURCE straps | at most 110 | 55.411 | mA | ff_cold | 55.411 | 55.411 | met on the schematic |
+| The program gate is below 0.1 V when RWL rises after FSOURCE fell before PGM | at most 0.1 | 0 | V | ss_hot | 0 | 0 | met on the schematic |
+| Margin verifies after FSOURCE fell before PGM pass a link above the threshold and an open link | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic |
+| Margin-read threshold from operating points, where BL and BLB cross | at least 2, at most 5 | 2.9126 | kohm | ff_cold | 2.9126 | 3.5778 | met on the schematic |
+| Transient margin threshold against its DC crossing; the plan's 6 mV kickback budget at 18.75 mV/kohm is 0.32 kohm, 10 % of 3.2 kohm | at least -10, at most 10 | 7.01 | % | ss_hot | -6.78 | 7.01 | met on the schematic |
+| Program gate within 0.1 V of FSOURCE after IN rises | at most 50 | 1.6708 | ns | sf_cold | 1.6708 | 1.6708 | met on the schematic |
+
+## Tools
+
+The project needs ngspice, xschem, Yosys, Icarus Verilog and Python 3 with pytest, and the
+IHP SG13G2 kit under PDK_ROOT. Sign-off is the machine's `signoff` command, which runs every
+bench at every corner and holds each figure to the specification. Only a run whose last line
+is SIGNOFF PASS is signed off. Open rows are listed in signoff/pending with their measured
+figures.
+
+## Set-up
+
+On a fresh machine, `make read` builds everything and runs a normal read of a default word
+(0x55, with links of 1 kohm to 1 Mohm blown on alternate sides) on the transistor array at
+tt, printing DOUT and the table of its rows. `make test` builds everything, installs pytest
+where it is missing, and runs the project's tests. `bash .ci/run` does both and then the
+whole sign-off.
+
+## Sources
+
+| Folder | Contents |
+|---|---|
+| xschem | leaf schematics and the column |
+| spice | the 1 by 8 array and the macro |
+| rtl | efuse_ctrl in SystemVerilog |
+| scripts | synthesis script and the writer of the control logic's SPICE netlist |
+| benches | ngspice benches and the Python that measures them |
+| signoff | sign-off configuration, locked limits and open items |
+| doc | design review, CPU times and design failure notes |
+| tests | tests of the measurement code and of the control logic |
