@@ -55,8 +55,6 @@ x_fuse_c7 fsource fc_7 blown_c7 bench_fuse
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
 .param pattern=165
 * steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
-* trtol=10 in place of the sign-off's 7 keeps a tt run within its 3 CPU-min (3.4 CPU-min with 7)
-.options trtol=10
 .tran 1n {t_end} 0 0.5n
 
 .control

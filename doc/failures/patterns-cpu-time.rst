@@ -24,6 +24,8 @@ same tt run then took 2 min 26 s. After the integration changed to method=trap w
 xmu=0.45, trtol=7 and steps of at most 0.5 ns (note: Transient runs stopped while latches
 switched), one tt run of 0x00 alone took 3 min 26 s of CPU, 203 s of it in the analysis;
 with trtol=10 in the patterns deck alone the analysis took 165 s (three decks running at
-once). The patterns deck sets trtol=10. margin_read, which must resolve millivolts at the
-latch, sets reltol=1e-4 and trtol=7 in its own decks. The CPU time of every run of the
-sign-off is in the record of bench CPU times.
+once), but the next whole sign-off run stopped six pattern runs at ss_cold and sf_cold with
+"Timestep too small". The patterns deck therefore keeps trtol=7, and a tt run stays over its
+budget of 3 CPU-min: 3.4 CPU-min, open in signoff/pending. margin_read, which must resolve
+millivolts at the latch, sets reltol=1e-4 and trtol=7 in its own decks. The CPU time of
+every run of the sign-off is in the record of bench CPU times.

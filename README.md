@@ -48,8 +48,8 @@ link's drift over its life.
 
 ## Results
 
-The table is spec/table.md of the whole sign-off run of 2026-12-24 on these sources, with
-the patterns deck still at trtol=7 (signoff run signoff/ditfusetrim.toml -j 8). Every figure is from the schematic netlists: no
+The table is spec/table.md of the whole sign-off run of 2026-12-24 on these sources
+(signoff run signoff/ditfusetrim.toml -j 8). Every figure is from the schematic netlists: no
 layout is drawn yet. Rows marked not measured are not built yet and stand in
 signoff/pending.
 
