@@ -49,7 +49,7 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
     """Deck body for one read: preset DOUT to preset, then strobe with INP - INN = differential_mv."""
     if inputs_v is None:
         inputs_v = ((common_mv + differential_mv / 2) / 1000, (common_mv - differential_mv / 2) / 1000)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     half = vdd / 2
     lines = [
         f'.include "{kit}"',
@@ -191,8 +191,10 @@ class Latch:
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    latch = Latch(vdd)
+    if "SIGNOFF_VDD" not in os.environ:
+        print("latch_offset: SIGNOFF_VDD not set: run this bench through signoff", file=sys.stderr)
+        return 1
+    latch = Latch(float(os.environ["SIGNOFF_VDD"]))
     try:
         offset = bisect(latch.decide)
         print(f"vos_mv = {offset:.2f}")
