@@ -12,6 +12,7 @@ XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set
 all: netlists rtl benches
 
 include mk/rtl.mk
+include mk/layout.mk
 
 BENCH_PINS := patterns read_normal read_current program fsource_read
 
