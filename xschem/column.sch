@@ -64,3 +64,5 @@ C {iopin.sym} -700 -220 0 0 {name=p17 lab=NREF}
 C {opin.sym} -700 -190 0 0 {name=p18 lab=DOUT}
 C {iopin.sym} -700 -160 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -700 -130 0 0 {name=p20 lab=VSS}
+C {iopin.sym} -700 -100 0 0 {name=p21 lab=BL}
+C {iopin.sym} -700 -70 0 0 {name=p22 lab=BLB}
