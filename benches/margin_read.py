@@ -130,7 +130,7 @@ def dc_threshold(side):
                         f"v_din pin_din 0 {{{din}*vdd}}", "v_margin pin_margin 0 {vdd}", "v_rwl pin_rwl 0 {vdd}"]) + "\n"
     tested, other = ("bl", "blb") if side == "true" else ("blb", "bl")
     body = circuit(side, 1000) + static + (
-        f".control\nset wr_singlescale\ndc r_bench 1000 12000 100\nlet d = v(xcol.{tested}) - v(xcol.{other})\n"
+        f".control\nset wr_singlescale\ndc r_bench 1000 12000 100\nlet d = v({tested}) - v({other})\n"
         f"wrdata dc_{side}.txt d\nrusage time\n.endc\n")
     ngspice_run.run(f"dc_{side}", body)
     points = sweep_points(ngspice_run.folder() / f"dc_{side}.txt")

@@ -253,14 +253,34 @@ def fsource_read(folder):
     print(f"stale_passes = {len(wrong)}")
 
 
-def supply_order(folder, runs=4):
+SHIFTERS = [f"{side}{column}" for column in range(8) for side in "tc"]
+START_LEVEL = 0.15
+
+
+def start_errors(table, state):
+    """Shifter latches whose lat - latb at the first time point is not on the side that .ic gave them."""
+    wrong = []
+    for shifter in SHIFTERS:
+        first = vector(table, f"lat_{shifter}")[0]
+        if abs(first) < START_LEVEL or (first > 0) != bool(state):
+            wrong.append(f"shifter {shifter} starts at lat - latb = {first:.3f} V, not in state {state}")
+    return wrong
+
+
+def supply_order(folder):
     gates = [f"pd_{column}" for column in range(8)] + [f"pdb_{column}" for column in range(8)]
     fuses = [f"blown_{side}{column}" for side in "tc" for column in range(8)]
-    highest, blown = 0.0, 0
-    for run in range(runs):
-        table = load_table(folder / f"waves_{run}.txt")
-        highest = max(highest, *(max(abs(value) for value in vector(table, gate)) for gate in gates))
-        blown += sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)
+    highest, blown, wrong = 0.0, 0, []
+    for late in (0, 1):
+        for state in (0, 1):
+            table = load_table(folder / f"waves_{late}_{state}.txt")
+            starts = [vector(table, f"lat_{shifter}")[0] for shifter in SHIFTERS]
+            print(f"start: late={late} state={state} lat - latb from {min(starts):.3f} to {max(starts):.3f} V")
+            wrong += [f"late={late}: {line}" for line in start_errors(table, state)]
+            highest = max(highest, *(max(abs(value) for value in vector(table, gate)) for gate in gates))
+            blown += sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)
+    if wrong:
+        raise MeasureError("; ".join(wrong[:4]) + f" ({len(wrong)} in all)")
     print(f"blown = {blown}")
     print(f"pd_max_v = {highest:.4f}")
 

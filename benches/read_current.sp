@@ -1,40 +1,11 @@
 * read_current: leg and supply currents of normal and margin reads on intact links
 
 .include ../build/benches/read_current_pins.sp
-.include ../spice/efuse_array.spice
 
-* supplies
 v_vdd vdd_source 0 {vdd}
-r_vdd vdd_source vdd 0.5
-x_decap vdd 0 cparasitic C=20p
-r_fsource fsource_set fsource 1
+.include array_rig.sp
 
-* pins through kit buffers
-x_drive_a_0 a_0 pin_a_0 vdd 0 sg13g2_buf_2
-x_drive_a_1 a_1 pin_a_1 vdd 0 sg13g2_buf_2
-x_drive_a_2 a_2 pin_a_2 vdd 0 sg13g2_buf_2
-x_drive_din din pin_din vdd 0 sg13g2_buf_2
-x_drive_pgm pgm pin_pgm vdd 0 sg13g2_buf_2
-x_drive_margin margin pin_margin vdd 0 sg13g2_buf_2
-x_drive_rwl rwl pin_rwl vdd 0 sg13g2_buf_2
-x_drive_strobe strobe pin_strobe vdd 0 sg13g2_buf_2
-
-* macro
-xdut vdd 0 fsource_pin a_0 a_1 a_2 din pgm margin rwl strobe dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7
-+ ft_0 ft_1 ft_2 ft_3 ft_4 ft_5 ft_6 ft_7 fc_0 fc_1 fc_2 fc_3 fc_4 fc_5 fc_6 fc_7 efuse_array
-
-* dout loads
-x_load_0 load_0 dout_0 vdd 0 sg13g2_inv_1
-x_load_1 load_1 dout_1 vdd 0 sg13g2_inv_1
-x_load_2 load_2 dout_2 vdd 0 sg13g2_inv_1
-x_load_3 load_3 dout_3 vdd 0 sg13g2_inv_1
-x_load_4 load_4 dout_4 vdd 0 sg13g2_inv_1
-x_load_5 load_5 dout_5 vdd 0 sg13g2_inv_1
-x_load_6 load_6 dout_6 vdd 0 sg13g2_inv_1
-x_load_7 load_7 dout_7 vdd 0 sg13g2_inv_1
-
-* ammeters in every link and in the reference leg's return
-v_amm_ref fsource_pin fsource 0
+* ammeters in every link; the rig measures the macro's FSOURCE pin, which feeds the reference leg
 v_amm_t0 ft_0 fsource 0
 v_amm_c0 fc_0 fsource 0
 v_amm_t1 ft_1 fsource 0
@@ -52,7 +23,7 @@ v_amm_c6 fc_6 fsource 0
 v_amm_t7 ft_7 fsource 0
 v_amm_c7 fc_7 fsource 0
 
-.save v_amm_t0#branch v_amm_c0#branch v_amm_t1#branch v_amm_c1#branch v_amm_t2#branch v_amm_c2#branch v_amm_t3#branch v_amm_c3#branch v_amm_t4#branch v_amm_c4#branch v_amm_t5#branch v_amm_c5#branch v_amm_t6#branch v_amm_c6#branch v_amm_t7#branch v_amm_c7#branch v_amm_ref#branch v_vdd#branch
+.save v_amm_t0#branch v_amm_c0#branch v_amm_t1#branch v_amm_c1#branch v_amm_t2#branch v_amm_c2#branch v_amm_t3#branch v_amm_c3#branch v_amm_t4#branch v_amm_c4#branch v_amm_t5#branch v_amm_c5#branch v_amm_t6#branch v_amm_c6#branch v_amm_t7#branch v_amm_c7#branch v_amm_fsource#branch v_vdd#branch
 * steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
 .tran 1n {t_end} 0 0.5n
 
@@ -76,7 +47,7 @@ let i_c4 = i(v_amm_c4)
 let i_c5 = i(v_amm_c5)
 let i_c6 = i(v_amm_c6)
 let i_c7 = i(v_amm_c7)
-let i_ref = i(v_amm_ref)
+let i_ref = i(v_amm_fsource)
 let i_vdd = i(v_vdd)
 wrdata waves.txt i_t0 i_t1 i_t2 i_t3 i_t4 i_t5 i_t6 i_t7 i_c0 i_c1 i_c2 i_c3 i_c4 i_c5 i_c6 i_c7 i_ref i_vdd
 * the CPU time of the analyses, for the record of bench CPU times

@@ -1,37 +1,9 @@
 * read_normal: normal reads of links blown to 1 kohm, 2 kohm, 10 kohm and 1 Mohm on either side
 
 .include ../build/benches/read_normal_pins.sp
-.include ../spice/efuse_array.spice
 
-* supplies
 v_vdd vdd_source 0 {vdd}
-r_vdd vdd_source vdd 0.5
-x_decap vdd 0 cparasitic C=20p
-r_fsource fsource_set fsource 1
-
-* pins through kit buffers
-x_drive_a_0 a_0 pin_a_0 vdd 0 sg13g2_buf_2
-x_drive_a_1 a_1 pin_a_1 vdd 0 sg13g2_buf_2
-x_drive_a_2 a_2 pin_a_2 vdd 0 sg13g2_buf_2
-x_drive_din din pin_din vdd 0 sg13g2_buf_2
-x_drive_pgm pgm pin_pgm vdd 0 sg13g2_buf_2
-x_drive_margin margin pin_margin vdd 0 sg13g2_buf_2
-x_drive_rwl rwl pin_rwl vdd 0 sg13g2_buf_2
-x_drive_strobe strobe pin_strobe vdd 0 sg13g2_buf_2
-
-* macro
-xdut vdd 0 fsource a_0 a_1 a_2 din pgm margin rwl strobe dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7
-+ ft_0 ft_1 ft_2 ft_3 ft_4 ft_5 ft_6 ft_7 fc_0 fc_1 fc_2 fc_3 fc_4 fc_5 fc_6 fc_7 efuse_array
-
-* dout loads
-x_load_0 load_0 dout_0 vdd 0 sg13g2_inv_1
-x_load_1 load_1 dout_1 vdd 0 sg13g2_inv_1
-x_load_2 load_2 dout_2 vdd 0 sg13g2_inv_1
-x_load_3 load_3 dout_3 vdd 0 sg13g2_inv_1
-x_load_4 load_4 dout_4 vdd 0 sg13g2_inv_1
-x_load_5 load_5 dout_5 vdd 0 sg13g2_inv_1
-x_load_6 load_6 dout_6 vdd 0 sg13g2_inv_1
-x_load_7 load_7 dout_7 vdd 0 sg13g2_inv_1
+.include array_rig.sp
 
 * blown links as bench resistors, the true link on even columns
 r_blown_0 fsource ft_0 1k
@@ -51,7 +23,7 @@ r_intact_6 fsource fc_6 10m
 r_blown_7 fsource fc_7 1meg
 r_intact_7 fsource ft_7 10m
 
-.save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.xcol0.bl xdut.xcol1.bl xdut.xcol2.bl xdut.xcol3.bl xdut.xcol4.bl xdut.xcol5.bl xdut.xcol6.bl xdut.xcol7.bl xdut.xcol0.blb xdut.xcol1.blb xdut.xcol2.blb xdut.xcol3.blb xdut.xcol4.blb xdut.xcol5.blb xdut.xcol6.blb xdut.xcol7.blb
+.save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.bl_0 xdut.bl_1 xdut.bl_2 xdut.bl_3 xdut.bl_4 xdut.bl_5 xdut.bl_6 xdut.bl_7 xdut.blb_0 xdut.blb_1 xdut.blb_2 xdut.blb_3 xdut.blb_4 xdut.blb_5 xdut.blb_6 xdut.blb_7
 * steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
 .tran 1n {t_end} 0 0.5n
 
@@ -67,22 +39,22 @@ let dout_4 = v(dout_4)
 let dout_5 = v(dout_5)
 let dout_6 = v(dout_6)
 let dout_7 = v(dout_7)
-let bl_0 = v(xdut.xcol0.bl)
-let bl_1 = v(xdut.xcol1.bl)
-let bl_2 = v(xdut.xcol2.bl)
-let bl_3 = v(xdut.xcol3.bl)
-let bl_4 = v(xdut.xcol4.bl)
-let bl_5 = v(xdut.xcol5.bl)
-let bl_6 = v(xdut.xcol6.bl)
-let bl_7 = v(xdut.xcol7.bl)
-let blb_0 = v(xdut.xcol0.blb)
-let blb_1 = v(xdut.xcol1.blb)
-let blb_2 = v(xdut.xcol2.blb)
-let blb_3 = v(xdut.xcol3.blb)
-let blb_4 = v(xdut.xcol4.blb)
-let blb_5 = v(xdut.xcol5.blb)
-let blb_6 = v(xdut.xcol6.blb)
-let blb_7 = v(xdut.xcol7.blb)
+let bl_0 = v(xdut.bl_0)
+let bl_1 = v(xdut.bl_1)
+let bl_2 = v(xdut.bl_2)
+let bl_3 = v(xdut.bl_3)
+let bl_4 = v(xdut.bl_4)
+let bl_5 = v(xdut.bl_5)
+let bl_6 = v(xdut.bl_6)
+let bl_7 = v(xdut.bl_7)
+let blb_0 = v(xdut.blb_0)
+let blb_1 = v(xdut.blb_1)
+let blb_2 = v(xdut.blb_2)
+let blb_3 = v(xdut.blb_3)
+let blb_4 = v(xdut.blb_4)
+let blb_5 = v(xdut.blb_5)
+let blb_6 = v(xdut.blb_6)
+let blb_7 = v(xdut.blb_7)
 wrdata waves.txt dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 bl_0 bl_1 bl_2 bl_3 bl_4 bl_5 bl_6 bl_7 blb_0 blb_1 blb_2 blb_3 blb_4 blb_5 blb_6 blb_7
 * the CPU time of the analyses, for the record of bench CPU times
 rusage time

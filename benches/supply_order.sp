@@ -1,15 +1,12 @@
 * supply_order: FSOURCE up 10 us before VDD, and VDD removed under FSOURCE, with bench fuses on every link
 
 .include fuse_model.sp
-.include ../spice/efuse_array.spice
 
 * supplies: late = 0 raises FSOURCE 10 us before VDD, late = 1 removes VDD under FSOURCE
 .param late=0 state=0
 v_vdd vdd_source 0 pwl(0 {late*vdd} 1u {late*vdd} 2u {late*vdd} 4u {late*vdd} 5u 0 10u 0 11u {(1-late)*vdd} 12u {(1-late)*vdd})
-r_vdd vdd_source vdd 0.5
-x_decap vdd 0 cparasitic C=20p
-v_fsource fsource_source 0 pwl(0 0 1u {(1-late)*fsource} 2u {fsource} 12u {fsource})
-r_fsource fsource_source fsource 1
+v_fsource_set fsource_set 0 pwl(0 0 1u {(1-late)*fsource} 2u {fsource} 12u {fsource})
+.include array_rig.sp
 
 * pins held low
 v_a_0 pin_a_0 0 0
@@ -20,30 +17,6 @@ v_pgm pin_pgm 0 0
 v_margin pin_margin 0 0
 v_rwl pin_rwl 0 0
 v_strobe pin_strobe 0 0
-
-* pins through kit buffers
-x_drive_a_0 a_0 pin_a_0 vdd 0 sg13g2_buf_2
-x_drive_a_1 a_1 pin_a_1 vdd 0 sg13g2_buf_2
-x_drive_a_2 a_2 pin_a_2 vdd 0 sg13g2_buf_2
-x_drive_din din pin_din vdd 0 sg13g2_buf_2
-x_drive_pgm pgm pin_pgm vdd 0 sg13g2_buf_2
-x_drive_margin margin pin_margin vdd 0 sg13g2_buf_2
-x_drive_rwl rwl pin_rwl vdd 0 sg13g2_buf_2
-x_drive_strobe strobe pin_strobe vdd 0 sg13g2_buf_2
-
-* macro
-xdut vdd 0 fsource a_0 a_1 a_2 din pgm margin rwl strobe dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7
-+ ft_0 ft_1 ft_2 ft_3 ft_4 ft_5 ft_6 ft_7 fc_0 fc_1 fc_2 fc_3 fc_4 fc_5 fc_6 fc_7 efuse_array
-
-* dout loads
-x_load_0 load_0 dout_0 vdd 0 sg13g2_inv_1
-x_load_1 load_1 dout_1 vdd 0 sg13g2_inv_1
-x_load_2 load_2 dout_2 vdd 0 sg13g2_inv_1
-x_load_3 load_3 dout_3 vdd 0 sg13g2_inv_1
-x_load_4 load_4 dout_4 vdd 0 sg13g2_inv_1
-x_load_5 load_5 dout_5 vdd 0 sg13g2_inv_1
-x_load_6 load_6 dout_6 vdd 0 sg13g2_inv_1
-x_load_7 load_7 dout_7 vdd 0 sg13g2_inv_1
 
 * links through bench fuses
 x_fuse_t0 fsource ft_0 blown_t0 bench_fuse
@@ -81,161 +54,72 @@ x_fuse_c7 fsource fc_7 blown_c7 bench_fuse
 .ic v(xdut.xshift_t7.lat)={0.3*state} v(xdut.xshift_t7.latb)={0.3*(1-state)}
 .ic v(xdut.xshift_c7.lat)={0.3*state} v(xdut.xshift_c7.latb)={0.3*(1-state)}
 
-.save xdut.pd_0 xdut.pd_1 xdut.pd_2 xdut.pd_3 xdut.pd_4 xdut.pd_5 xdut.pd_6 xdut.pd_7 xdut.pdb_0 xdut.pdb_1 xdut.pdb_2 xdut.pdb_3 xdut.pdb_4 xdut.pdb_5 xdut.pdb_6 xdut.pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
+.save xdut.pd_0 xdut.pd_1 xdut.pd_2 xdut.pd_3 xdut.pd_4 xdut.pd_5 xdut.pd_6 xdut.pd_7 xdut.pdb_0 xdut.pdb_1 xdut.pdb_2 xdut.pdb_3 xdut.pdb_4 xdut.pdb_5 xdut.pdb_6 xdut.pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7 xdut.xshift_t0.lat xdut.xshift_t0.latb xdut.xshift_c0.lat xdut.xshift_c0.latb xdut.xshift_t1.lat xdut.xshift_t1.latb xdut.xshift_c1.lat xdut.xshift_c1.latb xdut.xshift_t2.lat xdut.xshift_t2.latb xdut.xshift_c2.lat xdut.xshift_c2.latb xdut.xshift_t3.lat xdut.xshift_t3.latb xdut.xshift_c3.lat xdut.xshift_c3.latb xdut.xshift_t4.lat xdut.xshift_t4.latb xdut.xshift_c4.lat xdut.xshift_c4.latb xdut.xshift_t5.lat xdut.xshift_t5.latb xdut.xshift_c5.lat xdut.xshift_c5.latb xdut.xshift_t6.lat xdut.xshift_t6.latb xdut.xshift_c6.lat xdut.xshift_c6.latb xdut.xshift_t7.lat xdut.xshift_t7.latb xdut.xshift_c7.lat xdut.xshift_c7.latb
 .options reltol=1e-3 trtol=7
 .tran 10n 12u
 
 .control
 set wr_singlescale
 set wr_vecnames
-alterparam late=0
-alterparam state=0
-reset
-run
-let pd_0 = v(xdut.pd_0)
-let pd_1 = v(xdut.pd_1)
-let pd_2 = v(xdut.pd_2)
-let pd_3 = v(xdut.pd_3)
-let pd_4 = v(xdut.pd_4)
-let pd_5 = v(xdut.pd_5)
-let pd_6 = v(xdut.pd_6)
-let pd_7 = v(xdut.pd_7)
-let pdb_0 = v(xdut.pdb_0)
-let pdb_1 = v(xdut.pdb_1)
-let pdb_2 = v(xdut.pdb_2)
-let pdb_3 = v(xdut.pdb_3)
-let pdb_4 = v(xdut.pdb_4)
-let pdb_5 = v(xdut.pdb_5)
-let pdb_6 = v(xdut.pdb_6)
-let pdb_7 = v(xdut.pdb_7)
-let blown_t0 = v(blown_t0)
-let blown_t1 = v(blown_t1)
-let blown_t2 = v(blown_t2)
-let blown_t3 = v(blown_t3)
-let blown_t4 = v(blown_t4)
-let blown_t5 = v(blown_t5)
-let blown_t6 = v(blown_t6)
-let blown_t7 = v(blown_t7)
-let blown_c0 = v(blown_c0)
-let blown_c1 = v(blown_c1)
-let blown_c2 = v(blown_c2)
-let blown_c3 = v(blown_c3)
-let blown_c4 = v(blown_c4)
-let blown_c5 = v(blown_c5)
-let blown_c6 = v(blown_c6)
-let blown_c7 = v(blown_c7)
-wrdata waves_0.txt pd_0 pd_1 pd_2 pd_3 pd_4 pd_5 pd_6 pd_7 pdb_0 pdb_1 pdb_2 pdb_3 pdb_4 pdb_5 pdb_6 pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
-alterparam late=0
-alterparam state=1
-reset
-run
-let pd_0 = v(xdut.pd_0)
-let pd_1 = v(xdut.pd_1)
-let pd_2 = v(xdut.pd_2)
-let pd_3 = v(xdut.pd_3)
-let pd_4 = v(xdut.pd_4)
-let pd_5 = v(xdut.pd_5)
-let pd_6 = v(xdut.pd_6)
-let pd_7 = v(xdut.pd_7)
-let pdb_0 = v(xdut.pdb_0)
-let pdb_1 = v(xdut.pdb_1)
-let pdb_2 = v(xdut.pdb_2)
-let pdb_3 = v(xdut.pdb_3)
-let pdb_4 = v(xdut.pdb_4)
-let pdb_5 = v(xdut.pdb_5)
-let pdb_6 = v(xdut.pdb_6)
-let pdb_7 = v(xdut.pdb_7)
-let blown_t0 = v(blown_t0)
-let blown_t1 = v(blown_t1)
-let blown_t2 = v(blown_t2)
-let blown_t3 = v(blown_t3)
-let blown_t4 = v(blown_t4)
-let blown_t5 = v(blown_t5)
-let blown_t6 = v(blown_t6)
-let blown_t7 = v(blown_t7)
-let blown_c0 = v(blown_c0)
-let blown_c1 = v(blown_c1)
-let blown_c2 = v(blown_c2)
-let blown_c3 = v(blown_c3)
-let blown_c4 = v(blown_c4)
-let blown_c5 = v(blown_c5)
-let blown_c6 = v(blown_c6)
-let blown_c7 = v(blown_c7)
-wrdata waves_1.txt pd_0 pd_1 pd_2 pd_3 pd_4 pd_5 pd_6 pd_7 pdb_0 pdb_1 pdb_2 pdb_3 pdb_4 pdb_5 pdb_6 pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
-alterparam late=1
-alterparam state=0
-reset
-run
-let pd_0 = v(xdut.pd_0)
-let pd_1 = v(xdut.pd_1)
-let pd_2 = v(xdut.pd_2)
-let pd_3 = v(xdut.pd_3)
-let pd_4 = v(xdut.pd_4)
-let pd_5 = v(xdut.pd_5)
-let pd_6 = v(xdut.pd_6)
-let pd_7 = v(xdut.pd_7)
-let pdb_0 = v(xdut.pdb_0)
-let pdb_1 = v(xdut.pdb_1)
-let pdb_2 = v(xdut.pdb_2)
-let pdb_3 = v(xdut.pdb_3)
-let pdb_4 = v(xdut.pdb_4)
-let pdb_5 = v(xdut.pdb_5)
-let pdb_6 = v(xdut.pdb_6)
-let pdb_7 = v(xdut.pdb_7)
-let blown_t0 = v(blown_t0)
-let blown_t1 = v(blown_t1)
-let blown_t2 = v(blown_t2)
-let blown_t3 = v(blown_t3)
-let blown_t4 = v(blown_t4)
-let blown_t5 = v(blown_t5)
-let blown_t6 = v(blown_t6)
-let blown_t7 = v(blown_t7)
-let blown_c0 = v(blown_c0)
-let blown_c1 = v(blown_c1)
-let blown_c2 = v(blown_c2)
-let blown_c3 = v(blown_c3)
-let blown_c4 = v(blown_c4)
-let blown_c5 = v(blown_c5)
-let blown_c6 = v(blown_c6)
-let blown_c7 = v(blown_c7)
-wrdata waves_2.txt pd_0 pd_1 pd_2 pd_3 pd_4 pd_5 pd_6 pd_7 pdb_0 pdb_1 pdb_2 pdb_3 pdb_4 pdb_5 pdb_6 pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
-alterparam late=1
-alterparam state=1
-reset
-run
-let pd_0 = v(xdut.pd_0)
-let pd_1 = v(xdut.pd_1)
-let pd_2 = v(xdut.pd_2)
-let pd_3 = v(xdut.pd_3)
-let pd_4 = v(xdut.pd_4)
-let pd_5 = v(xdut.pd_5)
-let pd_6 = v(xdut.pd_6)
-let pd_7 = v(xdut.pd_7)
-let pdb_0 = v(xdut.pdb_0)
-let pdb_1 = v(xdut.pdb_1)
-let pdb_2 = v(xdut.pdb_2)
-let pdb_3 = v(xdut.pdb_3)
-let pdb_4 = v(xdut.pdb_4)
-let pdb_5 = v(xdut.pdb_5)
-let pdb_6 = v(xdut.pdb_6)
-let pdb_7 = v(xdut.pdb_7)
-let blown_t0 = v(blown_t0)
-let blown_t1 = v(blown_t1)
-let blown_t2 = v(blown_t2)
-let blown_t3 = v(blown_t3)
-let blown_t4 = v(blown_t4)
-let blown_t5 = v(blown_t5)
-let blown_t6 = v(blown_t6)
-let blown_t7 = v(blown_t7)
-let blown_c0 = v(blown_c0)
-let blown_c1 = v(blown_c1)
-let blown_c2 = v(blown_c2)
-let blown_c3 = v(blown_c3)
-let blown_c4 = v(blown_c4)
-let blown_c5 = v(blown_c5)
-let blown_c6 = v(blown_c6)
-let blown_c7 = v(blown_c7)
-wrdata waves_3.txt pd_0 pd_1 pd_2 pd_3 pd_4 pd_5 pd_6 pd_7 pdb_0 pdb_1 pdb_2 pdb_3 pdb_4 pdb_5 pdb_6 pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
+foreach late 0 1
+  foreach state 0 1
+    alterparam late=$late
+    alterparam state=$state
+    reset
+    run
+    let pd_0 = v(xdut.pd_0)
+    let pd_1 = v(xdut.pd_1)
+    let pd_2 = v(xdut.pd_2)
+    let pd_3 = v(xdut.pd_3)
+    let pd_4 = v(xdut.pd_4)
+    let pd_5 = v(xdut.pd_5)
+    let pd_6 = v(xdut.pd_6)
+    let pd_7 = v(xdut.pd_7)
+    let pdb_0 = v(xdut.pdb_0)
+    let pdb_1 = v(xdut.pdb_1)
+    let pdb_2 = v(xdut.pdb_2)
+    let pdb_3 = v(xdut.pdb_3)
+    let pdb_4 = v(xdut.pdb_4)
+    let pdb_5 = v(xdut.pdb_5)
+    let pdb_6 = v(xdut.pdb_6)
+    let pdb_7 = v(xdut.pdb_7)
+    let blown_t0 = v(blown_t0)
+    let blown_t1 = v(blown_t1)
+    let blown_t2 = v(blown_t2)
+    let blown_t3 = v(blown_t3)
+    let blown_t4 = v(blown_t4)
+    let blown_t5 = v(blown_t5)
+    let blown_t6 = v(blown_t6)
+    let blown_t7 = v(blown_t7)
+    let blown_c0 = v(blown_c0)
+    let blown_c1 = v(blown_c1)
+    let blown_c2 = v(blown_c2)
+    let blown_c3 = v(blown_c3)
+    let blown_c4 = v(blown_c4)
+    let blown_c5 = v(blown_c5)
+    let blown_c6 = v(blown_c6)
+    let blown_c7 = v(blown_c7)
+    * the latch's own state, lat less latb, to check the start against .ic
+    let lat_t0 = v(xdut.xshift_t0.lat) - v(xdut.xshift_t0.latb)
+    let lat_c0 = v(xdut.xshift_c0.lat) - v(xdut.xshift_c0.latb)
+    let lat_t1 = v(xdut.xshift_t1.lat) - v(xdut.xshift_t1.latb)
+    let lat_c1 = v(xdut.xshift_c1.lat) - v(xdut.xshift_c1.latb)
+    let lat_t2 = v(xdut.xshift_t2.lat) - v(xdut.xshift_t2.latb)
+    let lat_c2 = v(xdut.xshift_c2.lat) - v(xdut.xshift_c2.latb)
+    let lat_t3 = v(xdut.xshift_t3.lat) - v(xdut.xshift_t3.latb)
+    let lat_c3 = v(xdut.xshift_c3.lat) - v(xdut.xshift_c3.latb)
+    let lat_t4 = v(xdut.xshift_t4.lat) - v(xdut.xshift_t4.latb)
+    let lat_c4 = v(xdut.xshift_c4.lat) - v(xdut.xshift_c4.latb)
+    let lat_t5 = v(xdut.xshift_t5.lat) - v(xdut.xshift_t5.latb)
+    let lat_c5 = v(xdut.xshift_c5.lat) - v(xdut.xshift_c5.latb)
+    let lat_t6 = v(xdut.xshift_t6.lat) - v(xdut.xshift_t6.latb)
+    let lat_c6 = v(xdut.xshift_c6.lat) - v(xdut.xshift_c6.latb)
+    let lat_t7 = v(xdut.xshift_t7.lat) - v(xdut.xshift_t7.latb)
+    let lat_c7 = v(xdut.xshift_c7.lat) - v(xdut.xshift_c7.latb)
+    wrdata waves_{$late}_{$state}.txt pd_0 pd_1 pd_2 pd_3 pd_4 pd_5 pd_6 pd_7 pdb_0 pdb_1 pdb_2 pdb_3 pdb_4 pdb_5 pdb_6 pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7 lat_t0 lat_c0 lat_t1 lat_c1 lat_t2 lat_c2 lat_t3 lat_c3 lat_t4 lat_c4 lat_t5 lat_c5 lat_t6 lat_c6 lat_t7 lat_c7
+    destroy all
+  end
+end
 * the CPU time of the analyses, for the record of bench CPU times
 rusage time
 .endc

@@ -148,19 +148,37 @@ def test_largest_leg_in_either_order(tmp_path, large):
     assert measure.largest_leg(table, [{"strobe": 10.0}], ["a", "b"]) == pytest.approx(140e-6, rel=1e-6)
 
 
-def test_supply_order_counts_every_run(tmp_path):
-    names = ["time"] + [f"pd_{c}" for c in range(8)] + [f"pdb_{c}" for c in range(8)] + [f"blown_{s}{c}" for s in "tc" for c in range(8)]
-    for run, (gate, fuse) in enumerate([(0.05, 0.0), (0.25, 0.0), (0.1, 1.0), (0.02, 0.0)]):
-        rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]] +
-                [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:]] for time in range(3)]
-        write(tmp_path / f"waves_{run}.txt", names, rows)
-    measure.supply_order(tmp_path)
+def supply_order_runs(tmp_path, start=0.3):
+    names = (["time"] + [f"pd_{c}" for c in range(8)] + [f"pdb_{c}" for c in range(8)]
+             + [f"blown_{s}{c}" for s in "tc" for c in range(8)] + [f"lat_{name}" for name in measure.SHIFTERS])
+    cases = [(0, 0, 0.05, 0.0), (0, 1, 0.25, 0.0), (1, 0, 0.1, 1.0), (1, 1, 0.02, 0.0)]
+    for late, state, gate, fuse in cases:
+        rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]]
+                + [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:33]]
+                + [(start if state else -start) if time == 0 else 0.0 for name in names[33:]] for time in range(3)]
+        write(tmp_path / f"waves_{late}_{state}.txt", names, rows)
 
 
 def test_supply_order_figures(tmp_path, capsys):
-    test_supply_order_counts_every_run(tmp_path)
+    supply_order_runs(tmp_path)
+    measure.supply_order(tmp_path)
     text = capsys.readouterr().out
     assert "blown = 1" in text and "pd_max_v = 0.2500" in text
-    (tmp_path / "waves_3.txt").unlink()
+    (tmp_path / "waves_1_1.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.supply_order(tmp_path)
+
+
+@pytest.mark.parametrize("start", [-0.3, 0.05])
+def test_supply_order_fails_a_wrong_start(tmp_path, start):
+    supply_order_runs(tmp_path, start=start)
+    with pytest.raises(measure.MeasureError, match="not in state"):
+        measure.supply_order(tmp_path)
+
+
+def test_start_errors_name_the_shifter(tmp_path):
+    names = ["time"] + [f"lat_{name}" for name in measure.SHIFTERS]
+    rows = [[0.0] + [0.3 if name != "c6" else -0.3 for name in measure.SHIFTERS], [1e-6] + [0.0] * 16]
+    table = measure.load_table(write(tmp_path / "waves.txt", names, rows))
+    assert [line.split()[1] for line in measure.start_errors(table, 1)] == ["c6"]
+    assert len(measure.start_errors(table, 0)) == 15
