@@ -7,7 +7,7 @@ BLOCKS := $(LEAVES) column
 
 XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists symbols benches test read signoff cpu-time clean
+.PHONY: all netlists symbols benches test read signoff cpu-time crossings spread clean
 
 all: netlists rtl benches
 
@@ -53,6 +53,16 @@ signoff: all
 # the record of bench CPU times, from the logs of the last whole sign-off run
 cpu-time:
 	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst
+
+# records outside CI: the corner crossings and the spread over mismatch; JOBS sets the parallel runs
+JOBS ?= 4
+
+crossings: all
+	signoff run signoff/records/crossings.toml -j $(JOBS); cat build/signoff/crossings/spec/table.md
+
+spread: all
+	signoff run signoff/records/spread.toml -j $(JOBS); \
+	python3 scripts/spread_record.py build/signoff/spread "$(RUN)" doc/margin_spread.rst
 
 clean:
 	rm -rf build xschem/*.sym

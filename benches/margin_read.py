@@ -8,12 +8,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngspice_run  # noqa: E402
+from timeline import MARGIN_STROBE_DELAY, STROBE_WIDTH  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("fuse_pair", "bl_load", "sense_latch", "level_shifter", "supply_guard", "ref_leg")
 PINS = ("a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe")
 CONTROLS = ("SBT", "SBC", "WBT", "WBC", "PCH", "REFT", "REFC", "SAE", "PRE", "PVAL")
-STEPS = 7
+STEPS = 6
+BRACKET = (0.85, 1.18)
 
 
 def bisect(passes, low, high, steps=STEPS):
@@ -45,24 +46,8 @@ def sweep_points(path):
     return points
 
 
-def column_only(text):
-    """The column netlist less the leaf subcircuits, which the sign-off netlist defines."""
-    kept, skip = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and words[1] in LEAVES:
-            skip = True
-        if not skip:
-            kept.append(line)
-        if skip and words[:1] and words[0].lower() == ".ends":
-            skip = False
-    return "\n".join(kept) + "\n"
-
-
 def circuit(side, ohms):
     """One column on control column 0; the bench resistor sits between FSOURCE and the tested link's top."""
-    folder = ngspice_run.folder()
-    (folder / "column_only.spice").write_text(column_only((ROOT / "build/xschem/column.spice").read_text()))
     control = ["a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe", "rwlt", "rwlc"]
     for name in CONTROLS + ("PT", "PC"):
         control += [f"{name.lower()}_0"] + [f"{name.lower()}_open{i}" for i in range(1, 8)]
@@ -70,7 +55,6 @@ def circuit(side, ohms):
     lines = [
         ".options reltol=1e-4 trtol=7",
         f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
-        f'.include "{folder / "column_only.spice"}"',
         f'.include "{ROOT / "build/rtl/efuse_ctrl.spice"}"',
         "v_vdd vdd_source 0 {vdd}", "r_vdd vdd_source vdd 0.5",
         "v_fsource fsource_source 0 0", "r_fsource fsource_source fsource 1",
@@ -89,16 +73,22 @@ def circuit(side, ohms):
     return "\n".join(lines) + "\n"
 
 
+RWL_AT = 3.0
+STROBE_AT = RWL_AT + MARGIN_STROBE_DELAY
+SAMPLE_AT = STROBE_AT + STROBE_WIDTH + 2.8
+
+
 def pin_sources(din, margin_levels):
-    """A margin read of column 0: controls set at 2 ns, RWL at 3 ns, STROBE 9 to 11 ns, RWL falls at 12 ns."""
+    """A margin read of column 0: controls set at 2 ns, RWL at 3 ns, STROBE after the margin-read delay."""
     def pwl(points):
-        return "pwl(" + " ".join(f"{time}n {{{level}*vdd}}" for time, level in points) + ")"
+        return "pwl(" + " ".join(f"{time:g}n {{{level}*vdd}}" for time, level in points) + ")"
     steady = {"a_0": 0, "a_1": 0, "a_2": 0, "pgm": 0}
+    strobe_end = STROBE_AT + STROBE_WIDTH
     lines = [f"v_{pin} pin_{pin} 0 0" for pin in steady]
     lines.append(f"v_din pin_din 0 {pwl([(0, 0), (2, 0), (2.15, din)])}")
     lines.append(f"v_margin pin_margin 0 {pwl([(0, 0), (2, 0), (2.15, margin_levels)])}")
-    lines.append(f"v_rwl pin_rwl 0 {pwl([(0, 0), (3, 0), (3.15, 1), (12, 1), (12.15, 0)])}")
-    lines.append(f"v_strobe pin_strobe 0 {pwl([(0, 0), (9, 0), (9.15, 1), (11, 1), (11.15, 0)])}")
+    lines.append(f"v_rwl pin_rwl 0 {pwl([(0, 0), (RWL_AT, 0), (RWL_AT + 0.15, 1), (strobe_end + 1, 1), (strobe_end + 1.15, 0)])}")
+    lines.append(f"v_strobe pin_strobe 0 {pwl([(0, 0), (STROBE_AT, 0), (STROBE_AT + 0.15, 1), (strobe_end, 1), (strobe_end + 0.15, 0)])}")
     return "\n".join(lines) + "\n"
 
 
@@ -110,7 +100,7 @@ def read_passes(side, ohms, tag):
     """A fresh margin read: True where DOUT returns DIN, that is where the link reads as blown."""
     din = side_din(side)
     body = circuit(side, ohms) + pin_sources(din, 1) + (
-        ".tran 0.2n 14n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at=13.8n\n"
+        f".tran 0.2n {SAMPLE_AT + 0.2:g}n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at={SAMPLE_AT:g}n\n"
         "print dout_v\nrusage time\n.endc\n")
     level = ngspice_run.run(f"{tag}", body, wanted=["dout_v"])["dout_v"]
     return decision(level, float(os.environ["SIGNOFF_VDD"]), din)
@@ -130,7 +120,7 @@ def dc_threshold(side):
                         f"v_din pin_din 0 {{{din}*vdd}}", "v_margin pin_margin 0 {vdd}", "v_rwl pin_rwl 0 {vdd}"]) + "\n"
     tested, other = ("bl", "blb") if side == "true" else ("blb", "bl")
     body = circuit(side, 1000) + static + (
-        f".control\nset wr_singlescale\ndc r_bench 1000 12000 100\nlet d = v({tested}) - v({other})\n"
+        f".control\nset wr_singlescale\ndc r_bench 500 20000 100\nlet d = v({tested}) - v({other})\n"
         f"wrdata dc_{side}.txt d\nrusage time\n.endc\n")
     ngspice_run.run(f"dc_{side}", body)
     points = sweep_points(ngspice_run.folder() / f"dc_{side}.txt")
@@ -144,13 +134,45 @@ def shift_pct(found, dc):
     return 100.0 * (found - dc) / dc
 
 
+WINDOW_OHMS = (2000.0, 5000.0)
+
+
+def window_errors():
+    """Fresh margin reads at the ends of the specification's threshold range: 2.0 kohm must pass as intact, 5.0 kohm as blown."""
+    errors = 0
+    for side in ("true", "complement"):
+        low, high = WINDOW_OHMS
+        errors += read_passes(side, low, f"{side}_window_low") is not False
+        errors += read_passes(side, high, f"{side}_window_high") is not True
+    return errors
+
+
+SPREAD_STEPS = 4
+
+
+def spread():
+    """The true side's transient threshold to about 1 %, for the record of its spread over mismatch."""
+    dc = dc_threshold("true")
+    print(f"rth_dc_kohm = {dc / 1000:.4f}")
+    counter = iter(range(100))
+    found = bisect(lambda ohms: read_passes("true", ohms, f"true_{next(counter)}") is True,
+                   BRACKET[0] * dc, BRACKET[1] * dc, steps=SPREAD_STEPS)
+    print(f"rth_kohm = {found / 1000:.4f}")
+
+
+def dc_only():
+    for side in ("true", "complement"):
+        print(f"rth_dc_kohm = {dc_threshold(side) / 1000:.4f}")
+
+
 def main():
     errors = 0
     for side in ("true", "complement"):
         dc = dc_threshold(side)
         print(f"rth_dc_kohm = {dc / 1000:.4f}")
         counter = iter(range(100))
-        found = bisect(lambda ohms: read_passes(side, ohms, f"{side}_{next(counter)}") is True, 0.6 * dc, 1.6 * dc)
+        found = bisect(lambda ohms: read_passes(side, ohms, f"{side}_{next(counter)}") is True,
+                       BRACKET[0] * dc, BRACKET[1] * dc)
         print(f"rth_kohm = {found / 1000:.4f}")
         print(f"rth_shift_pct = {shift_pct(found, dc):.2f}")
         errors += read_passes(side, 0.95 * found, f"{side}_below") is not False
@@ -158,5 +180,15 @@ def main():
     print(f"edge_errors = {errors}")
 
 
+MODES = {"threshold": main, "dc": dc_only, "spread": spread, "window": lambda: print(f"window_errors = {window_errors()}")}
+
+
+def run_mode(arguments):
+    mode = arguments[0] if arguments else "threshold"
+    if mode not in MODES or len(arguments) > 1:
+        raise SystemExit(f"margin_read: unknown mode {' '.join(arguments)!r}; threshold, dc, spread or window")
+    MODES[mode]()
+
+
 if __name__ == "__main__":
-    main()
+    run_mode(sys.argv[1:])

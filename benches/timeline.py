@@ -11,9 +11,10 @@ EDGE = 0.15
 # read cycle, ns from the start of the cycle
 SETUP = 1.0
 STROBE_DELAY = 6.0
+MARGIN_STROBE_DELAY = 24.0
 STROBE_WIDTH = 2.0
-RWL_WIDTH = 9.0
-READ_PERIOD = 15.0
+RWL_AFTER_STROBE = 1.0
+READ_GAP = 6.0
 
 # program window, ns
 FSOURCE_RAMP = 10.0
@@ -64,15 +65,17 @@ class Timeline:
         self.set("DIN", start, din)
         self.set("MARGIN", start, "1" if margin else "0")
         rise = start + SETUP
+        delay = MARGIN_STROBE_DELAY if margin else STROBE_DELAY
+        rwl_width = delay + STROBE_WIDTH + RWL_AFTER_STROBE
         self.set("RWL", rise, "1")
         if strobe:
-            self.set("STROBE", rise + STROBE_DELAY, "1")
-            self.set("STROBE", rise + STROBE_DELAY + STROBE_WIDTH, "0")
-        self.set("RWL", rise + RWL_WIDTH, "0")
-        self.now = start + READ_PERIOD
-        after = rise + STROBE_DELAY + STROBE_WIDTH + 0.5
+            self.set("STROBE", rise + delay, "1")
+            self.set("STROBE", rise + delay + STROBE_WIDTH, "0")
+        self.set("RWL", rise + rwl_width, "0")
+        self.now = rise + rwl_width + READ_GAP - SETUP
+        after = rise + delay + STROBE_WIDTH + 0.5
         before = self.now + SETUP - 0.2
-        self.reads.append({"rwl": rise, "strobe": rise + STROBE_DELAY, "margin": margin, "column": column})
+        self.reads.append({"rwl": rise, "strobe": rise + delay, "margin": margin, "column": column})
         for checked, value in (expect or {}).items():
             label = f"{'margin' if margin else 'normal'} read at {rise:g} ns, column {checked}"
             self.checks.append(Check(after, checked, value, label + " after strobe"))

@@ -26,9 +26,31 @@ Rules
   for at least 100 ns, which covers 50 ns for the level shifter to bring the program gate to
   FSOURCE at sf_cold and 20 ns for the link to blow, with margin. A, DIN and MARGIN are
   stable from 1 ns before RWL until STROBE falls, and from one cycle before PGM rises until
-  one cycle after it falls. STROBE rises 6 ns after RWL or later, whatever the clock.
+  one cycle after it falls. In a normal read STROBE rises 6 ns after RWL or later, and in a
+  margin read 24 ns after RWL or later, whatever the clock (see Read timing below).
 * PGM falls before FSOURCE is released, and FSOURCE is requested (FS_REQ) only after VDD is
   valid.
 * The Icarus model of the array that surrounds the sequencer's testbench rejects a PGM pulse
-  shorter than the minimum and an RWL-to-STROBE gap shorter than 6 ns, so that a sequencer
-  that breaks these rules fails its own bench.
+  shorter than the minimum, and an RWL-to-STROBE gap shorter than 6 ns in a normal read or
+  shorter than 24 ns in a margin read, so that a sequencer that breaks these rules fails its
+  own bench.
+
+Read timing
+-----------
+
+Both reads hold RWL for 3 ns after STROBE rises, and the next RWL follows 6 ns after RWL
+falls. Every bench of the array reads with these figures (benches/timeline.py and
+benches/margin_read.py take them from the same constants).
+
+=============  ==================  ===========  ==========
+read           RWL to STROBE, min  STROBE high  RWL high
+=============  ==================  ===========  ==========
+normal         6 ns                2 ns         9 ns
+margin         24 ns               2 ns         27 ns
+=============  ==================  ===========  ==========
+
+The margin read is a tester mode and waits longer because each bit line carries 640 fF
+(CBT and CBC in bl_load) against the latch's kick. The tested bit line settles through the
+weak load and the link in parallel. A margin read held without a strobe at the threshold, on
+the schematic at ss_hot, settled with a time constant of about 4 ns and was 0.3 mV from its
+final value 24 ns after RWL rose.

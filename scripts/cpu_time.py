@@ -19,6 +19,26 @@ MARK = "Total analysis time"
 TIMES = "ngspice_times.txt"
 
 
+# CPU-min of each bench over a whole sign-off run of every configuration, so that .ci/run
+# stays within 30 minutes on 8 cores (about 200 CPU-min at the packing of the last runs)
+BUDGET = {
+    "patterns": 90.0,
+    "margin_window": 30.0,
+    "margin_read": 20.0,
+    "read_normal": 20.0,
+    "latch_offset": 10.0,
+    "fsource_read": 10.0,
+    "supply_order": 3.0,
+    "latch_late": 3.0,
+    "margin_dc": 2.0,
+    "program": 2.0,
+    "read_current": 1.5,
+    "column_dc": 1.5,
+    "ctrl_decode": 1.0,
+    "shifter": 0.5,
+}
+
+
 class NoTime(RuntimeError):
     pass
 
@@ -77,6 +97,13 @@ def table(header, rows):
     return lines + [rule]
 
 
+def budget_cell(bench, seconds):
+    """The bench's budget, marked where the run spent more."""
+    if bench not in BUDGET:
+        return "none"
+    return f"{BUDGET[bench]:.1f}" + (" (over)" if seconds / 60 > BUDGET[bench] else "")
+
+
 def document(rows, run_name):
     totals = {}
     for bench, _, seconds, _ in rows:
@@ -94,10 +121,11 @@ def document(rows, run_name):
         "By bench",
         "--------",
         "",
-        *table(("bench", "runs", "CPU-min", "largest run, CPU-min"),
-               [(bench, count, minutes(total), minutes(largest)) for bench, (count, total, largest) in totals.items()]),
+        *table(("bench", "runs", "CPU-min", "budget, CPU-min", "largest run, CPU-min"),
+               [(bench, count, minutes(total), budget_cell(bench, total), minutes(largest))
+                for bench, (count, total, largest) in totals.items()]),
         "",
-        f"In all {minutes(grand)} CPU-min in {len(rows)} runs.",
+        f"In all {minutes(grand)} CPU-min in {len(rows)} runs, against a budget of {sum(BUDGET.values()):.1f} CPU-min.",
         "",
         "Every run",
         "---------",

@@ -61,9 +61,9 @@ def test_document_totals_each_bench_and_names_its_run(tmp_path):
     make_runs(tmp_path)
     text = cpu_time.document(cpu_time.bench_runs(tmp_path), "the test run")
     assert "the test run" in text
-    assert "margin_read  1     0.67     0.67" in text
-    assert "patterns     1     2.42     2.42" in text
-    assert "In all 3.09 CPU-min in 2 runs." in text
+    assert "margin_read  1     0.67     20.0             0.67" in text
+    assert "patterns     1     2.42     90.0             2.42" in text
+    assert "In all 3.09 CPU-min in 2 runs, against a budget of" in text
 
 
 def test_record_time_appends_one_line_per_deck(tmp_path, monkeypatch):
@@ -74,3 +74,10 @@ def test_record_time_appends_one_line_per_deck(tmp_path, monkeypatch):
     assert [cpu_time.log_seconds(line) for line in record] == [pytest.approx(145.25), pytest.approx(3.5)]
     with pytest.raises(ngspice_run.SimulationFailed):
         ngspice_run.record_time("true_2", "No. of Data Rows : 3\n")
+
+
+def test_budget_cell_marks_a_bench_over_its_budget():
+    budget = cpu_time.BUDGET["patterns"]
+    assert cpu_time.budget_cell("patterns", 60 * budget * 0.9) == f"{budget:.1f}"
+    assert cpu_time.budget_cell("patterns", 60 * budget * 1.1) == f"{budget:.1f} (over)"
+    assert cpu_time.budget_cell("nobench", 1.0) == "none"

@@ -32,14 +32,6 @@ def test_zero_crossing_interpolates_the_rising_crossing():
         margin_read.zero_crossing(falling)
 
 
-def test_column_only_drops_the_leaves():
-    text = "\n".join([".subckt column A B", "xpair A B fuse_pair", ".ends", ".subckt fuse_pair A B", "r1 A B 1k", ".ends",
-                      ".subckt sense_latch X", "m1 X", ".ends"])
-    kept = margin_read.column_only(text)
-    assert ".subckt column" in kept and "xpair" in kept
-    assert "fuse_pair A B" not in kept and "sense_latch" not in kept and "r1" not in kept
-
-
 def test_sweep_points(tmp_path):
     path = tmp_path / "dc.txt"
     path.write_text("".join(f" {1000 + 100 * k:.6e} {0.001 * k - 0.01:.6e}\n" for k in range(20)))
@@ -73,3 +65,40 @@ def test_shift_pct_has_the_sign_and_scale_of_the_departure():
 def test_shift_pct_refuses_a_threshold_that_is_not_positive(found, dc):
     with pytest.raises(ValueError):
         margin_read.shift_pct(found, dc)
+
+
+def fake_reads(monkeypatch, thresholds, mid_rail=()):
+    """read_passes of a column whose margin threshold on each side is thresholds[side]."""
+    def read(side, ohms, tag):
+        if ohms in mid_rail:
+            return None
+        return ohms >= thresholds[side]
+    monkeypatch.setattr(margin_read, "read_passes", read)
+
+
+@pytest.mark.parametrize("thresholds, errors", [
+    ({"true": 3000.0, "complement": 3500.0}, 0),
+    ({"true": 1800.0, "complement": 3500.0}, 1),
+    ({"true": 3500.0, "complement": 1800.0}, 1),
+    ({"true": 5500.0, "complement": 3000.0}, 1),
+    ({"true": 1800.0, "complement": 5500.0}, 2),
+    ({"true": 1500.0, "complement": 1500.0}, 2),
+])
+def test_window_errors_counts_each_end_on_each_side(monkeypatch, thresholds, errors):
+    fake_reads(monkeypatch, thresholds)
+    assert margin_read.window_errors() == errors
+
+
+def test_window_errors_counts_a_mid_rail_read(monkeypatch):
+    fake_reads(monkeypatch, {"true": 3000.0, "complement": 3000.0}, mid_rail=(5000.0,))
+    assert margin_read.window_errors() == 2
+
+
+def test_run_mode_refuses_an_unknown_mode(monkeypatch):
+    called = []
+    monkeypatch.setitem(margin_read.MODES, "dc", lambda: called.append("dc"))
+    margin_read.run_mode(["dc"])
+    assert called == ["dc"]
+    for arguments in (["dcx"], ["dc", "extra"], ["DC"]):
+        with pytest.raises(SystemExit):
+            margin_read.run_mode(arguments)

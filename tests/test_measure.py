@@ -123,8 +123,21 @@ def test_patterns_timeline_checks():
     assert {check["value"] for check in blank if check["column"] == 3} == {0, 1}
     assert len(schedule["programs"]) == 8
     assert schedule["end_ns"] > schedule["programs"][-1]["start"]
-    strobes = [read["strobe"] - read["rwl"] for read in schedule["reads"]]
-    assert set(strobes) == {timeline.STROBE_DELAY}
+    delays = {read["margin"]: read["strobe"] - read["rwl"] for read in schedule["reads"]}
+    assert delays == {True: timeline.MARGIN_STROBE_DELAY, False: timeline.STROBE_DELAY}
+
+
+def test_margin_reads_strobe_later_and_last_longer():
+    line = timeline.Timeline()
+    line.now = 2.0
+    normal = line.read(False)
+    margin = line.read(True)
+    assert margin - normal == 15.0
+    rwl = line.levels["RWL"]
+    falls = [time for (time, level), (_, before) in zip(rwl[1:], rwl) if level == "0" and before == "1"]
+    assert [round(fall - rise - timeline.EDGE, 3) for fall, rise in zip(falls, (normal, margin))] == [
+        timeline.STROBE_DELAY + 3.0, timeline.MARGIN_STROBE_DELAY + 3.0]
+    assert line.now - margin == timeline.MARGIN_STROBE_DELAY + 3.0 + 5.0
 
 
 def test_read_normal_timeline_leaves_complements():

@@ -212,3 +212,13 @@ C {ipin.sym} -700 -660 0 0 {name=p9 lab=REFC}
 C {iopin.sym} -700 -630 0 0 {name=p10 lab=NREF}
 C {iopin.sym} -700 -600 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -700 -570 0 0 {name=p12 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -100 0 0 {name=CBT model=cap_cmim w=10.33e-6 l=10.33e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 900 -130 0 0 {name=lCBT1 lab=BL}
+C {lab_pin.sym} 900 -70 0 0 {name=lCBT2 lab=VSS}
+T {640 fF against the latch's kick: keeps the
+margin threshold within 3 percent of its DC crossing} 920 -120 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 -100 0 0 {name=CBC model=cap_cmim w=10.33e-6 l=10.33e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 2300 -130 0 0 {name=lCBC1 lab=BLB}
+C {lab_pin.sym} 2300 -70 0 0 {name=lCBC2 lab=VSS}
+T {640 fF against the latch's kick: keeps the
+margin threshold within 3 percent of its DC crossing} 2320 -120 0 0 0 0.15 0.15 {}

@@ -43,3 +43,19 @@ with Gear at reltol=1e-4), an error that would move the margin threshold by abou
 neutralisers at ss_cold stopped again at 713 ns, while xmu=0.45 and xmu=0.3 ran it through, so the choice
 rests on the decks that were tried. The whole sign-off run named in the record of bench
 CPU times used these options.
+
+Return to Gear integration
+--------------------------
+
+With 640 fF added to each bit line (CBT and CBC in bl_load, against the latch's kick),
+read_normal at ss_cold on the schematic stopped again under method=trap xmu=0.45
+reltol=1e-3 trtol=7, in the nominal run and in 5 of 10 mismatch samples, each about 1 ns
+after a STROBE edge of a normal read ("Timestep too small; trouble with node vdd" at
+257.06 ns in the nominal run, STROBE at 256 ns). The nominal deck, rerun alone, stopped at
+the same time point. With method=gear and the other options unchanged it ran through in
+79 CPU-s, and with CBT and CBC taken out of its netlist, under trap, in 63 CPU-s. The
+whole read_normal at ss_cold with Gear then ran all 11 runs through, every sample reading
+every bit correctly. The sign-off options are now method=gear reltol=1e-3 trtol=7 klu
+rshunt=1e12. The node named is the macro's VDD behind the rig's 0.5 ohm and 20 pF. Which
+device fails to converge was not found, because ngspice names only the node with the
+largest error.
