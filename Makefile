@@ -61,8 +61,9 @@ crossings: all
 	signoff run signoff/records/crossings.toml -j $(JOBS); cat build/signoff/crossings/spec/table.md
 
 spread: all
-	signoff run signoff/records/spread.toml -j $(JOBS); \
-	python3 scripts/spread_record.py build/signoff/spread "$(RUN)" doc/margin_spread.rst
+	signoff run signoff/records/spread_threshold.toml -j $(JOBS); \
+	signoff run signoff/records/spread_offset.toml -j $(JOBS); \
+	python3 scripts/spread_record.py build/signoff/spread_threshold build/signoff/spread_offset "$(RUN)" doc/margin_spread.rst
 
 clean:
 	rm -rf build xschem/*.sym

@@ -93,3 +93,76 @@ Findings
        the description Program-and-verify sequencer, section Rules, and the sequencer's
        array model must reject short pulses.
      - Not built yet; the case stands in signoff/pending.
+
+Repairs after the first whole run
+---------------------------------
+
+A reading of the netlists, decks and waveforms of the first whole sign-off run, and a
+review of the corners, layout, model and sequencer work, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The transient margin threshold sat 6.8 % below its DC crossing at ff_cold and 7.0 %
+       above it at ss_hot, so the corners spread it 1.7 times as far as the operating
+       points do, and the mismatch window had to fit in what was left above 2.0 kohm.
+     - Serious
+     - 640 fF on each bit line (CBT and CBC in bl_load) against the latch's kick, and a
+       margin-read RWL-to-STROBE minimum of 24 ns for the slower settling (note: Margin
+       threshold shifted in opposite directions at the process extremes).
+     - Row margin_threshold_shift holds the shift within 3 % at every corner; the earlier
+       row margin_kickback keeps its 10 %.
+   * - A longer margin-read strobe found on the transistors would leave the sequencer and
+       its array model accepting 6 ns.
+     - Moderate
+     - The margin-read minimum of 24 ns is written in the description Program-and-verify
+       sequencer, section Read timing. benches/timeline.py and benches/margin_read.py take
+       it from one constant.
+     - Every array bench and margin_read read with it. The sequencer and its array model
+       are not built yet and stand in signoff/pending.
+   * - Changing margin_kickback from 10 % to 3 % would revise a limit in place.
+     - Moderate
+     - A new row, margin_threshold_shift, at 3 %; margin_kickback stays at 10 %.
+     - Both rows run on margin_read at every corner.
+   * - CI ran `signoff run` on signoff/ditfusetrim.toml alone, so a drawn block's own
+       configuration would never be judged.
+     - Moderate
+     - .ci/run runs every configuration in signoff/ (not the limits files), whole and side
+       by side, and fails if any of them fails.
+     - .ci/run.
+   * - ctrl_decode had no row, so its deck ran in no sign-off.
+     - Moderate
+     - Row control_decode, at most 0 wrong decodes, at every corner.
+     - ctrl_decode.
+   * - supply_order started the shifter latches with .ic under alterparam, and no run
+       showed that each run started in the state it names.
+     - Moderate
+     - The deck writes every shifter's latch difference at the first time point of each
+       run, and the measurement prints it and fails the bench where a run starts in the
+       wrong state.
+     - supply_order (rows supply_order_links and supply_order_gates fail with it); tests of
+       the measurement in tests/test_measure.py.
+   * - The sign-off's reltol=2e-3 was looser than ngspice's default, and read_normal at a
+       crossing outside the five corners stopped on "Timestep too small".
+     - Moderate
+     - reltol=1e-3 for every bench, and Gear integration since the bit-line capacitors
+       stopped trapezoidal runs again (note: Transient runs stopped while latches switched).
+     - The whole sign-off run and the crossings record (Corner crossings).
+   * - Six array decks repeated the same supplies, pin drivers, DOUT loads and macro
+       instance, so a change to the rig had to be made six times.
+     - Minor
+     - benches/array_rig.sp holds the rig; each deck keeps only its own sources, links and
+       measures.
+     - Every array bench.
+   * - About 70 CPU-min were left under the 30 minutes of CI before the mismatch rows, the
+       DC bench, the faults, the tighter reltol and the extraction.
+     - Moderate
+     - A budget for each bench in the record Bench CPU time, written by
+       scripts/cpu_time.py beside each bench's measured time. The configurations run side
+       by side, and the crossings and the spread records run outside CI.
+     - The record Bench CPU time, renewed from the last whole run.

@@ -3,11 +3,15 @@ ifndef LAYOUT_MK
 LAYOUT_MK := 1
 
 LAYOUT_LEAVES := fuse_pair bl_load sense_latch
+LAYOUT_CELLS := $(LAYOUT_LEAVES) column
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-layout: $(LAYOUT_LEAVES:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# the column reads its leaves' .mag files
+build/layout/column.gds: $(LAYOUT_LEAVES:%=build/layout/%.gds)
 
 build/layout:
 	mkdir -p $@

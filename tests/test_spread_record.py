@@ -62,7 +62,7 @@ def test_document_reports_each_corner(tmp_path):
                       [[f"rth_dc_kohm = {centre}", f"rth_kohm = {centre + 0.01 * (k % 5 - 2)}"] for k in range(20)])
     for corner in ("ss_cold", "ff_cold"):
         write_samples(tmp_path, "latch_offset", corner, [[f"vos_mv = {k % 7 - 3}"] for k in range(20)])
-    text = spread_record.document(tmp_path, "a test run")
+    text = spread_record.document(tmp_path, tmp_path, "a test run")
     assert "a test run" in text
     for corner in ("tt", "ff_cold", "ss_hot", "ss_cold"):
         assert f"\n{corner} " in text

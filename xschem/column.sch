@@ -36,14 +36,6 @@ C {lab_pin.sym} 450 -160 0 0 {name=l26 lab=PVAL}
 C {lab_pin.sym} 750 -240 0 0 {name=l27 lab=DOUT}
 C {lab_pin.sym} 750 -220 0 0 {name=l28 lab=VDD}
 C {lab_pin.sym} 750 -200 0 0 {name=l29 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=CWBL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 170 0 0 {name=l30 lab=BL}
-C {lab_pin.sym} 400 230 0 0 {name=l31 lab=VSS}
-T {bit line from the pair
-to the latch, about 100 um} 420 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 550 200 0 0 {name=CWBLB model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 550 170 0 0 {name=l32 lab=BLB}
-C {lab_pin.sym} 550 230 0 0 {name=l33 lab=VSS}
 C {iopin.sym} -700 -700 0 0 {name=p1 lab=FT}
 C {iopin.sym} -700 -670 0 0 {name=p2 lab=FC}
 C {ipin.sym} -700 -640 0 0 {name=p3 lab=PD}
