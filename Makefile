@@ -9,7 +9,7 @@ XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set
 
 .PHONY: all netlists symbols benches test read signoff cpu-time crossings spread clean
 
-all: netlists rtl benches
+all: netlists rtl benches layout
 
 include mk/rtl.mk
 include mk/layout.mk
@@ -53,6 +53,10 @@ signoff: all
 # the record of bench CPU times, from the logs of the last whole sign-off run
 cpu-time:
 	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst
+
+# the column's drawing for the datasheet
+doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py
+	python3 scripts/plot_layout.py $< column $@
 
 # records outside CI: the corner crossings and the spread over mismatch; JOBS sets the parallel runs
 JOBS ?= 4

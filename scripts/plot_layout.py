@@ -11,8 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 800
-MAX_HEIGHT = 1600
+WIDTH = 480
+MAX_HEIGHT = 960
 MARGIN = 0.04
 CAPTION = 0.08
 
