@@ -166,3 +166,16 @@ review of the corners, layout, model and sequencer work, found the cases below.
        scripts/cpu_time.py beside each bench's measured time. The configurations run side
        by side, and the crossings and the spread records run outside CI.
      - The record Bench CPU time, renewed from the last whole run.
+   * - With only the three leaves listed, nothing ran DRC or LVS on the column's wiring and
+       the array simulated the schematic's estimated bit-line wires, so a swapped BL and
+       BLB at the latch would have passed.
+     - Serious
+     - The column is the drawn block. It is listed with its layout in place of its leaves in
+       signoff/ditfusetrim.toml, so every array bench simulates its extraction, and it has
+       its own analog configuration, signoff/column.toml. The leaves and the column lost
+       their estimated wire loads.
+     - DRC, LVS and extraction of the column in both configurations; the rows of
+       signoff/column.toml (DC margin threshold of the column alone at tt, ss_hot and
+       ff_cold, LU.b and wide-line spacing by scripts/layout_rules.py); the planted layout
+       fault (a missing substrate tie) and circuit fault (a short across two weak-load
+       units) in tests/faults.

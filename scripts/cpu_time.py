@@ -20,20 +20,20 @@ TIMES = "ngspice_times.txt"
 
 
 # CPU-min of each bench over a whole sign-off run of every configuration, so that .ci/run
-# stays within 30 minutes on 8 cores (about 200 CPU-min at the packing of the last runs)
+# stays within 30 minutes on 8 cores, about 205 CPU-min at seven busy cores
 BUDGET = {
-    "patterns": 90.0,
-    "margin_window": 30.0,
-    "margin_read": 20.0,
+    "patterns": 96.0,
+    "margin_window": 25.0,
+    "margin_read": 23.0,
     "read_normal": 20.0,
-    "latch_offset": 10.0,
+    "latch_offset": 15.0,
     "fsource_read": 10.0,
     "supply_order": 3.0,
     "latch_late": 3.0,
-    "margin_dc": 2.0,
-    "program": 2.0,
+    "program": 3.0,
+    "margin_dc": 1.5,
     "read_current": 1.5,
-    "column_dc": 1.5,
+    "column_dc": 1.0,
     "ctrl_decode": 1.0,
     "shifter": 0.5,
 }

@@ -29,3 +29,11 @@ once), but the next whole sign-off run stopped six pattern runs at ss_cold and s
 budget of 3 CPU-min: 3.4 CPU-min, open in signoff/pending. margin_read, which must resolve
 millivolts at the latch, sets reltol=1e-4 and trtol=7 in its own decks. The CPU time of
 every run of the sign-off is in the record of bench CPU times.
+
+With the 24 ns margin-read strobe delay and Gear integration at reltol=1e-3 and trtol=7,
+the 24 margin reads of a pattern run take 33 ns each in place of 15 ns, so the run simulates
+1225 ns in place of 793 ns. One tt run of 0xA5, alone on the machine, took 288 s of
+analysis with steps of at most 0.5 ns, 269 s with no step limit and 270 s with steps of at
+most 4 ns, so the step limit is not what costs. The deck keeps its 0.5 ns limit, which
+guarded the runs that stopped, and a tt run stays open in signoff/pending at about
+4.8 CPU-min.
