@@ -15,7 +15,6 @@ RESOLUTION_MV = 0.1
 OVERDRIVE_MV = 10.0
 NORMAL_SOURCE = (1000.0, 1000.0)
 MARGIN_SOURCE = (4100.0, 1400.0)
-BIT_LINE_FF = 80.0
 WIRE_FF = 20.0
 EDGE_NS = 0.15
 
@@ -60,8 +59,6 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
         f"vblb blbsrc 0 {inputs_v[1]:.6f}",
         f"xrbl blsrc inp 0 rppd w=1e-6 l={rppd_length_um(sources[0])}e-6 m=1 b=0",
         f"xrblb blbsrc inn 0 rppd w=1e-6 l={rppd_length_um(sources[1])}e-6 m=1 b=0",
-        f"xcbl inp 0 cparasitic C={BIT_LINE_FF:g}f",
-        f"xcblb inn 0 cparasitic C={BIT_LINE_FF:g}f",
         "",
         "* controls from kit buffers",
         f"vsae saesrc 0 {pulse(STROBE_AT, STROBE_WIDTH)}",
@@ -71,7 +68,8 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
         "xbpre pre presrc vdd 0 sg13g2_buf_1",
         "xbpval pval pvalsrc vdd 0 sg13g2_buf_1",
         "",
-        "xdut inp inn sae pre pval dout vdd 0 sense_latch",
+        "* the latch in its column, with the links, loads, precharge and reference select off",
+        "xdut 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 sae pre pval 0 dout vdd 0 inp inn column",
         "",
         "* next stage and wire",
         "xload dload dout vdd 0 sg13g2_inv_1",

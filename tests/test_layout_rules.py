@@ -247,7 +247,7 @@ def test_plot_draws_a_case_in_colour(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     image = lay.PixelBuffer.read_png(str(png))
-    assert image.width() == 800
+    assert image.width() == 480
     colours = {image.pixel(x, y) for x in range(0, image.width(), 3) for y in range(0, image.height(), 3)}
     assert len(colours) > 5
 

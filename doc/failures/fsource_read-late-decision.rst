@@ -20,8 +20,17 @@ strobe, and DOUT was still moving at the sample.
 Fix
 ---
 
-None in the circuit yet. The row fsource_left_high is met in the later whole runs with
-method=trap and xmu=0.45, which land elsewhere in the same window. A capture window in
-the SR latch that closes before SAE falls would make a late decision keep the fail value;
-it is not built, and the row can miss again whenever a case lands this close to the
-crossing.
+The first buffer stage of each StrongARM output is now a NAND with SAE (MB1NA and MGNA, MB1NB
+and MGNB), so R and S can rise only while SAE is high. Before this, the StrongARM went on
+regenerating on the charge of CXA and CXB after SAE fell, and S could start 0.3 ns after the
+fall, with DOUT still moving at the sample. A decision that comes after SAE falls now keeps
+the preset, which is the fail value of a margin read.
+
+A decision that SAE cuts part-way still leaves a short set pulse, and the SR latch was too slow
+to resolve it within 0.5 ns at ss_cold (note: SR latch too slow to resolve a short set pulse),
+so the SR latch and the output stage were changed as well.
+
+The bench latch_late reads the latch alone at ss_cold, 2 mV either side of its offset and from
+both presets, with strobes cut from 2 ps to 0.2 ns either side of the width at which a read
+turns from the preset to the decision. It counted 4 samples off the rails before the change
+and none after it.
