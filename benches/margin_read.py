@@ -180,7 +180,13 @@ def main():
     print(f"edge_errors = {errors}")
 
 
-MODES = {"threshold": main, "dc": dc_only, "spread": spread, "window": lambda: print(f"window_errors = {window_errors()}")}
+def window():
+    """The window's errors, beside the true side's DC crossing, which shows the sample's mismatch."""
+    print(f"rth_dc_kohm = {dc_threshold('true') / 1000:.4f}")
+    print(f"window_errors = {window_errors()}")
+
+
+MODES = {"threshold": main, "dc": dc_only, "spread": spread, "window": window}
 
 
 def run_mode(arguments):

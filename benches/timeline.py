@@ -45,6 +45,7 @@ class Timeline:
     fsource: list = dataclasses.field(default_factory=lambda: [(0.0, "0")])
     checks: list = dataclasses.field(default_factory=list)
     reads: list = dataclasses.field(default_factory=list)
+    read_columns: set = dataclasses.field(default_factory=set)
     programs: list = dataclasses.field(default_factory=list)
     now: float = 0.0
 
@@ -81,9 +82,10 @@ class Timeline:
             self.checks.append(Check(after, checked, value, label + " after strobe"))
             self.checks.append(Check(before, checked, value, label + " before next read"))
         if hold_others:
-            for other in range(8):
-                if other != column:
-                    self.checks.append(Check(before, other, ("hold", start), f"column {other} holds through a margin read at {rise:g} ns"))
+            # a latch that was never read holds its power-up state, which may sit between the rails
+            for other in sorted(self.read_columns - {column}):
+                self.checks.append(Check(before, other, ("hold", start), f"column {other} holds through a margin read at {rise:g} ns"))
+        self.read_columns |= {column} if margin else set(range(8))
         return rise
 
     def program(self, fsource, bits):

@@ -179,3 +179,14 @@ review of the corners, layout, model and sequencer work, found the cases below.
        ff_cold, LU.b and wide-line spacing by scripts/layout_rules.py); the planted layout
        fault (a missing substrate tie) and circuit fault (a short across two weak-load
        units) in tests/faults.
+   * - A latch decision that started late could be sampled mid-rail: with FSOURCE left at
+       0.2 V, DOUT[3] was at 0.93 V 0.5 ns after STROBE fell in one whole run.
+     - Serious
+     - The first buffer stage of each StrongARM output is a NAND with SAE, so the SR latch
+       is set only while SAE is high and a decision after SAE falls keeps the preset, the
+       fail value of a margin read. The SR latch writes both sides at once and is sized to
+       resolve a short set pulse (notes: Late latch decision in a read with FSOURCE left at
+       0.2 V, SR latch too slow to resolve a short set pulse).
+     - latch_late at ss_cold, strobes cut 2 ps to 0.2 ns either side of the width at which a
+       read turns, from both presets (row late_decision). It counts no bad sample on the
+       schematic and one on the extracted column, where the row stands in signoff/pending.

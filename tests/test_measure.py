@@ -195,3 +195,16 @@ def test_start_errors_name_the_shifter(tmp_path):
     table = measure.load_table(write(tmp_path / "waves.txt", names, rows))
     assert [line.split()[1] for line in measure.start_errors(table, 1)] == ["c6"]
     assert len(measure.start_errors(table, 0)) == 15
+
+
+def test_hold_checks_only_columns_already_read():
+    line = timeline.Timeline()
+    line.now = 2.0
+    line.read(True, 0, "0", hold_others=True)
+    assert not [check for check in line.checks if check.what.startswith("column")]
+    line.read(True, 3, "0", hold_others=True)
+    assert [check.column for check in line.checks if check.what.startswith("column")] == [0]
+    line.read(False)
+    line.read(True, 5, "1", hold_others=True)
+    held = [check.column for check in line.checks if check.what.startswith("column") and "at 84 " in check.what]
+    assert held == [0, 1, 2, 3, 4, 6, 7]

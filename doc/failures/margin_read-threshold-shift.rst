@@ -55,3 +55,17 @@ constants, but it also makes the reference bit line three times stiffer than the
 one at the moment of the kick, so it added a common upward shift and was dropped. At 640 fF
 and 14 ns the tested bit line had not settled (the slow corners read high), which set the
 margin-read delay.
+
+Extracted column
+----------------
+
+The whole sign-off run on the extracted column (signoff run signoff/ditfusetrim.toml, before
+the record Bench CPU time was renewed) put the transient threshold -1.63 % and +4.61 % from
+its DC crossing at tt, +1.44 % and +6.78 % at ss_hot, +7.88 % and +12.97 % at ss_cold,
+-2.63 % and +4.61 % at ff_cold and -1.13 % and +5.15 % at sf_cold (true and complement
+sides). The complement side reads 5 to 7 % above the true side at every corner, which no
+corner explains and which the schematic did not show. latch_offset on the column at tt found
+a systematic offset of -2.98 mV in the drawn latch, against 0.05 mV on the schematic, of the
+size that would give such a split at about 28 mV/kohm. The drawn latch and bl_load are not
+symmetric enough yet, and the rows margin_threshold_shift and margin_kickback stand in
+signoff/pending with these figures.

@@ -34,3 +34,11 @@ a preset that must flip the latch take more than 1 ns at ss_cold.
 A cut within about a picosecond of the metastable point still leaves DOUT between the rails at
 the sample, as it must for any latch. At ss_cold the cuts that do so now span less than 1.5 ps,
 against about 10 ps before, and every cut 2 ps or more either side of it gives a rail.
+
+On the extracted column the row late_decision still counts one sample: latch_late at ss_cold
+(signoff sim signoff/ditfusetrim.toml latch_late --corner ss_cold) found DOUT at 0.648 V
+0.5 ns after SAE fell with the strobe cut 2 ps past the turning width. There the StrongARM
+turns at a strobe of about 2.45 ns against 1.6 ns on the schematic, which points at the
+wiring of OA and OB (about 16 fF each in the extraction of sense_latch) that the layout
+routes through three channels. A tighter StrongARM floorplan is not drawn yet, and the row
+stands in signoff/pending.

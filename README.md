@@ -43,26 +43,31 @@ link's drift over its life.
 | PGM | in | program pulse on link (A, DIN) |
 | MARGIN | in | margin read of the link that DIN selects in column A |
 | RWL | in | read cycle; every latch is preset to its fail value at its rise |
-| STROBE | in | latch strobe, 6 ns after RWL |
+| STROBE | in | latch strobe, at least 6 ns after RWL in a normal read and 24 ns in a margin read |
 | DOUT[7:0] | out | read data, held until the next read |
 
 ## Results
 
-The table is spec/table.md of the whole sign-off run of 2026-12-24 on these sources
-(signoff run signoff/ditfusetrim.toml -j 8). Every figure is from the schematic netlists: no
-layout is drawn yet. Rows marked not measured are not built yet and stand in
-signoff/pending.
+The table is spec/table.md of the whole sign-off run of 2026-12-24 (signoff run
+signoff/ditfusetrim.toml -j 7). The column (fuse_pair, bl_load and sense_latch) was simulated
+from its extracted layout, every other block from its schematic; "on the schematic" in the
+status column says only that some blocks of the bench were schematic. The shifter row did
+not run there, because its deck still named the leaf fuse_pair; rerun on the mended deck it
+gave 1.656 ns at sf_cold. Rows not measured or missed stand in signoff/pending with their
+figures. The column's own configuration, signoff/column.toml, passed whole in the same
+session (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and
+the wide-line spacing, and its planted fault). The drawn column is doc/column_layout.png.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Normal read correct for a blown link of 1 kohm or more | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Margin-read threshold | at least 2, at most 5 | 2.7151 | kohm | ff_cold | 2.7151 | 3.8284 | met on the schematic |
+| Margin-read threshold | at least 2, at most 5 | 2.8359 | kohm | ff_cold | 2.8359 | 3.995 | met on the schematic |
 | Margin read fails a link just below its threshold and passes one just above | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Latch input offset sigma, untrimmed, typical, mismatch run | at most 8 | 5.1965 | mV | tt, sigma of 40 samples | 5.1965 | 5.1965 | met on the schematic |
-| Access from RWL to DOUT | at most 10 | 7.561 | ns | ss_hot | 7.561 | 7.561 | met on the schematic |
+| Latch input offset sigma, untrimmed, typical, mismatch run | at most 8 | 4.4757 | mV | tt, sigma of 40 samples | 4.4757 | 4.4757 | met |
+| Access from RWL to DOUT | at most 10 | 8.063 | ns | ss_hot | 8.063 | 8.063 | met on the schematic |
 | Program current into an intact link | at least 20 | 27.323 | mA | ss_hot | 27.323 | 27.323 | met on the schematic |
-| Read current through any leg | at most 150 | 121.99 | uA | ff_cold | 121.99 | 121.99 | met on the schematic |
-| Read-mode VDD current | at most 3 | 2.0865 | mA | tt | 2.0865 | 2.0865 | met on the schematic |
+| Read current through any leg | at most 150 | 121.98 | uA | ff_cold | 121.98 | 121.98 | met on the schematic |
+| Read-mode VDD current | at most 3 | 2.2701 | mA | tt | 2.2701 | 2.2701 | met on the schematic |
 | 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, typical | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
 | 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, every corner | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
 | Model against transistors on the margin-read threshold | at most 10 |  | % |  |  |  | not measured |
@@ -73,20 +78,25 @@ signoff/pending.
 | Setup slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations | at most 0 |  |  |  |  |  | not measured |
-| No link blows with FSOURCE up 10 us before VDD, or with VDD removed under FSOURCE | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Every program gate stays below 0.3 V in both supply-order cases, from both shifter states | at most 0.3 | 0.2058 | V | sf_cold | 0.1656 | 0.2058 | met on the schematic |
-| A read with FSOURCE above VSS returns the correct value or the fail value | at most 0 | 0 |  | tt fsource_hold=0.1 | 0 | 0 | met on the schematic |
-| Peak program current into an intact link, against the 110 mA of the FSOURCE straps | at most 110 | 55.411 | mA | ff_cold | 55.411 | 55.411 | met on the schematic |
+| No link blows with FSOURCE up 10 us before VDD, or with VDD removed under FSOURCE | at most 0 |  |  |  |  |  | not measured |
+| Every program gate stays below 0.3 V in both supply-order cases, from both shifter states | at most 0.3 |  | V |  |  |  | not measured |
+| A read with FSOURCE above VSS returns the correct value or the fail value | at most 0 |  |  |  |  |  | not measured |
+| Peak program current into an intact link, against the 110 mA of the FSOURCE straps | at most 110 | 55.724 | mA | ff_cold | 55.724 | 55.724 | met on the schematic |
 | The program gate is below 0.1 V when RWL rises after FSOURCE fell before PGM | at most 0.1 | 0 | V | ss_hot | 0 | 0 | met on the schematic |
 | Margin verifies after FSOURCE fell before PGM pass a link above the threshold and an open link | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic |
 | Margin-read threshold from operating points, where BL and BLB cross | at least 2, at most 5 | 2.9126 | kohm | ff_cold | 2.9126 | 3.5778 | met on the schematic |
-| Transient margin threshold against its DC crossing; the plan's 6 mV kickback budget at 18.75 mV/kohm is 0.32 kohm, 10 % of 3.2 kohm | at least -10, at most 10 | 7.01 | % | ss_hot | -6.78 | 7.01 | met on the schematic |
-| Program gate within 0.1 V of FSOURCE after IN rises | at most 50 | 1.6708 | ns | sf_cold | 1.6708 | 1.6708 | met on the schematic |
+| Transient margin threshold against its DC crossing; the plan's 6 mV kickback budget at 18.75 mV/kohm is 0.32 kohm, 10 % of 3.2 kohm | at least -10, at most 10 | 12.97 | % | ss_cold | -2.63 | 12.97 | missed on the schematic |
+| Transient margin threshold within 3 % of its DC crossing at every corner, so that the corners move it no further than the operating points do | at least -3, at most 3 | 12.97 | % | ss_cold | -2.63 | 12.97 | missed on the schematic |
+| efuse_ctrl on kit cells gives every control level of idle, normal read, margin reads and program, and the preset pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Program gate within 0.1 V of FSOURCE after IN rises | at most 50 |  | ns |  |  |  | not measured |
+| Normal read correct for a blown link of 1 kohm or more, under mismatch | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| Under mismatch, a margin read passes a 2.0 kohm link as intact and fails a 5.0 kohm link as blown, both sides | at most 0 |  |  |  |  |  | not measured |
+| DOUT samples after a strobe cut during the decision that are mid-rail or hold neither the preset nor the decided value | at most 0 | 1 |  | ss_cold | 1 | 1 | missed |
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog and Python 3 with pytest, and the
-IHP SG13G2 kit under PDK_ROOT. Sign-off is the machine's `signoff` command, which runs every
+The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module), Yosys,
+Icarus Verilog and Python 3 with pytest, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is the machine's `signoff` command, which runs every
 bench at every corner and holds each figure to the specification. Only a run whose last line
 is SIGNOFF PASS is signed off. Open rows are listed in signoff/pending with their measured
 figures.
@@ -104,10 +114,11 @@ whole sign-off.
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and the column |
+| layout | Magic scripts that draw fuse_pair, bl_load, sense_latch and the column |
 | spice | the 1 by 8 array and the macro |
 | rtl | efuse_ctrl in SystemVerilog |
-| scripts | synthesis script and the writer of the control logic's SPICE netlist |
+| scripts | synthesis script, the writer of the control logic's SPICE netlist, the layout rule checks, the layout plot and the writers of the CPU and spread records |
 | benches | ngspice benches and the Python that measures them |
-| signoff | sign-off configuration, locked limits and open items |
-| doc | design review, CPU times and design failure notes |
-| tests | tests of the measurement code and of the control logic |
+| signoff | sign-off configurations (the array, and the drawn column alone), locked limits, open items and the records run outside CI |
+| doc | design review, sequencer rules and read timing, column layout, corner crossings, threshold spread, CPU times and design failure notes |
+| tests | tests of the measurement code, the layout rule checks and the control logic, hand-made layout cases and the planted faults |
