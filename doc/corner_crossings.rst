@@ -36,10 +36,11 @@ normal read errors   0       0             0           0              0         
 access time, ns      7.27    7.26          7.23        6.88           8.02          7.65
 latch offset, mV     -2.98   -2.69         -3.17       -3.37          (stopped)     -1.61
 latch read errors    0       0             0           0              (stopped)     0
+shifter rise, ns     2.07    2.13          2.12        1.45           2.36          2.12
 ===================  ======  ============  ==========  =============  ============  =======
 
-The shifter's rise to within 0.1 V of FSOURCE was 2.07 ns at tt; the other crossings of the
-shifter are in its rerun, whose figures are not all copied here.
+The shifter rise is the time for the program gate to come within 0.1 V of FSOURCE, against
+the row shifter_rise's 50 ns.
 
 Every block works at every crossing but one. At ss_cold_rlow latch_offset stopped: in one
 bisection step of its offset search the latch's DOUT was still between the rails at the
