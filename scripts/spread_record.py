@@ -9,6 +9,9 @@ import sys
 import textwrap
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cpu_time import table  # noqa: E402
+
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 THRESHOLD_CORNERS = ("tt", "ff_cold", "ss_hot")
@@ -63,14 +66,6 @@ def window(mean, sigma):
     """The 3-sigma window and whether it lies inside the specification's threshold range."""
     low, high = mean - 3 * sigma, mean + 3 * sigma
     return low, high, WINDOW_KOHM[0] <= low and high <= WINDOW_KOHM[1]
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
 
 
 def document(threshold_folder, offset_folder, run_name, note=""):
