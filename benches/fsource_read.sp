@@ -26,8 +26,10 @@ r_intact_c7 fsource fc_7 10m
 .param fsource_hold=0.2
 
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7
-* steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
-.tran 1n {t_end} 0 0.5n
+* trtol=3 and steps of at most 0.2 ns: with either alone, a run with FSOURCE held high stopped
+* (Timestep too small) while every latch of the array regenerated
+.options reltol=1e-3 trtol=3
+.tran 1n {t_end} 0 0.2n
 
 .control
 set wr_singlescale

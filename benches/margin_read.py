@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import ngspice_run  # noqa: E402
-from timeline import MARGIN_STROBE_DELAY, STROBE_WIDTH  # noqa: E402
+from timeline import MARGIN_STROBE_DELAY, MARGIN_STROBE_WIDTH  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PINS = ("a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe")
@@ -75,7 +75,7 @@ def circuit(side, ohms):
 
 RWL_AT = 3.0
 STROBE_AT = RWL_AT + MARGIN_STROBE_DELAY
-SAMPLE_AT = STROBE_AT + STROBE_WIDTH + 2.8
+SAMPLE_AT = STROBE_AT + MARGIN_STROBE_WIDTH + 2.8
 
 
 def pin_sources(din, margin_levels):
@@ -83,7 +83,7 @@ def pin_sources(din, margin_levels):
     def pwl(points):
         return "pwl(" + " ".join(f"{time:g}n {{{level}*vdd}}" for time, level in points) + ")"
     steady = {"a_0": 0, "a_1": 0, "a_2": 0, "pgm": 0}
-    strobe_end = STROBE_AT + STROBE_WIDTH
+    strobe_end = STROBE_AT + MARGIN_STROBE_WIDTH
     lines = [f"v_{pin} pin_{pin} 0 0" for pin in steady]
     lines.append(f"v_din pin_din 0 {pwl([(0, 0), (2, 0), (2.15, din)])}")
     lines.append(f"v_margin pin_margin 0 {pwl([(0, 0), (2, 0), (2.15, margin_levels)])}")

@@ -26,6 +26,9 @@ x_fuse_c7 fsource fc_7 blown_c7 bench_fuse
 
 .save dout_0 dout_1 dout_2 dout_3 dout_4 dout_5 dout_6 dout_7 xdut.bl_0 xdut.bl_1 xdut.bl_2 xdut.bl_3 xdut.bl_4 xdut.bl_5 xdut.bl_6 xdut.bl_7 xdut.blb_0 xdut.blb_1 xdut.blb_2 xdut.blb_3 xdut.blb_4 xdut.blb_5 xdut.blb_6 xdut.blb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7
 .param pattern=165
+* charge floor of 30 fC in the step control, not 10 fC, so that small internal charges no longer
+* set the step after every edge. 100 fC stopped a tt run while a latch regenerated.
+.option chgtol=3e-14
 * steps of at most 0.5 ns: with 1 ns, some runs stopped (Timestep too small) while a latch regenerated
 .tran 1n {t_end} 0 0.5n
 

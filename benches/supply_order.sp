@@ -8,15 +8,8 @@ v_vdd vdd_source 0 pwl(0 {late*vdd} 1u {late*vdd} 2u {late*vdd} 4u {late*vdd} 5u
 v_fsource_set fsource_set 0 pwl(0 0 1u {(1-late)*fsource} 2u {fsource} 12u {fsource})
 .include array_rig.sp
 
-* pins held low
-v_a_0 pin_a_0 0 0
-v_a_1 pin_a_1 0 0
-v_a_2 pin_a_2 0 0
-v_din pin_din 0 0
-v_pgm pin_pgm 0 0
-v_margin pin_margin 0 0
-v_rwl pin_rwl 0 0
-v_strobe pin_strobe 0 0
+* pins held low, and steps of at most 1 ns while VDD passes the logic's wake-up
+.include ../build/benches/supply_order_pins.sp
 
 * links through bench fuses
 x_fuse_t0 fsource ft_0 blown_t0 bench_fuse
@@ -55,7 +48,9 @@ x_fuse_c7 fsource fc_7 blown_c7 bench_fuse
 .ic v(xdut.xshift_c7.lat)={0.3*state} v(xdut.xshift_c7.latb)={0.3*(1-state)}
 
 .save xdut.pd_0 xdut.pd_1 xdut.pd_2 xdut.pd_3 xdut.pd_4 xdut.pd_5 xdut.pd_6 xdut.pd_7 xdut.pdb_0 xdut.pdb_1 xdut.pdb_2 xdut.pdb_3 xdut.pdb_4 xdut.pdb_5 xdut.pdb_6 xdut.pdb_7 blown_t0 blown_t1 blown_t2 blown_t3 blown_t4 blown_t5 blown_t6 blown_t7 blown_c0 blown_c1 blown_c2 blown_c3 blown_c4 blown_c5 blown_c6 blown_c7 xdut.xshift_t0.lat xdut.xshift_t0.latb xdut.xshift_c0.lat xdut.xshift_c0.latb xdut.xshift_t1.lat xdut.xshift_t1.latb xdut.xshift_c1.lat xdut.xshift_c1.latb xdut.xshift_t2.lat xdut.xshift_t2.latb xdut.xshift_c2.lat xdut.xshift_c2.latb xdut.xshift_t3.lat xdut.xshift_t3.latb xdut.xshift_c3.lat xdut.xshift_c3.latb xdut.xshift_t4.lat xdut.xshift_t4.latb xdut.xshift_c4.lat xdut.xshift_c4.latb xdut.xshift_t5.lat xdut.xshift_t5.latb xdut.xshift_c5.lat xdut.xshift_c5.latb xdut.xshift_t6.lat xdut.xshift_t6.latb xdut.xshift_c6.lat xdut.xshift_c6.latb xdut.xshift_t7.lat xdut.xshift_t7.latb xdut.xshift_c7.lat xdut.xshift_c7.latb
-.options reltol=1e-3 trtol=7
+* trtol=1 so that the step shrinks as the logic and latches wake up with VDD. With trtol=7 a
+* 10 ns step across VDD = 0.45 V sent Newton to NaN at sf_cold, and no shorter step recovered.
+.options reltol=1e-3 trtol=1
 .tran 10n 12u
 
 .control

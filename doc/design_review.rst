@@ -113,16 +113,16 @@ review of the corners, layout, model and sequencer work, found the cases below.
        points do, and the mismatch window had to fit in what was left above 2.0 kohm.
      - Serious
      - 640 fF on each bit line (CBT and CBC in bl_load) against the latch's kick, and a
-       margin-read RWL-to-STROBE minimum of 24 ns for the slower settling (note: Margin
+       margin-read RWL-to-STROBE minimum of 30 ns for the slower settling (note: Margin
        threshold shifted in opposite directions at the process extremes).
      - Row margin_threshold_shift holds the shift within 3 % at every corner; the earlier
        row margin_kickback keeps its 10 %.
    * - A longer margin-read strobe found on the transistors would leave the sequencer and
        its array model accepting 6 ns.
      - Moderate
-     - The margin-read minimum of 24 ns is written in the description Program-and-verify
-       sequencer, section Read timing. benches/timeline.py and benches/margin_read.py take
-       it from one constant.
+     - The margin-read minimum of 30 ns, and a margin-read STROBE of at least 4 ns, are
+       written in the description Program-and-verify sequencer, section Read timing.
+       benches/timeline.py and benches/margin_read.py take them from the same constants.
      - Every array bench and margin_read read with it. The sequencer and its array model
        are not built yet and stand in signoff/pending.
    * - Changing margin_kickback from 10 % to 3 % would revise a limit in place.
@@ -188,5 +188,23 @@ review of the corners, layout, model and sequencer work, found the cases below.
        resolve a short set pulse (notes: Late latch decision in a read with FSOURCE left at
        0.2 V, SR latch too slow to resolve a short set pulse).
      - latch_late at ss_cold, strobes cut 2 ps to 0.2 ns either side of the width at which a
-       read turns, from both presets (row late_decision). It counts no bad sample on the
-       schematic and one on the extracted column, where the row stands in signoff/pending.
+       read turns, from both presets (row late_decision). It counted one bad sample on the
+       first drawn latch and none on the schematic and on the symmetric layout.
+   * - The first drawn latch had a systematic offset of -2.98 mV at tt (0.05 mV on the
+       schematic), which put the two sides' margin thresholds about 5 % apart on the
+       extracted column.
+     - Serious
+     - The latch's routing is mirror-symmetric net by net, with equal spans and neighbours
+       for every pair of nets (note: Latch offset from asymmetric routing). The offset is
+       0.05 mV on the extraction.
+     - latch_offset on the column (row latch_offset), margin_read on both sides (rows
+       margin_threshold_shift and margin_kickback).
+   * - A margin-read decision that is still running when SAE falls keeps the fail value, so
+       a 2 ns strobe moved the margin threshold up, by 7.9 % at ss_cold on the extracted
+       column, where the drawn latch decides slower than the schematic.
+     - Serious
+     - The margin read's STROBE stays high for at least 4 ns and rises 30 ns after RWL or
+       later (description Program-and-verify sequencer, section Read timing; note: Margin
+       threshold shifted in opposite directions at the process extremes).
+     - margin_read at every corner (row margin_threshold_shift, 2.49 % at ss_cold on the
+       extracted column).

@@ -16,14 +16,14 @@ bottom up in this order.
 ============  ==========  ==========  ====================================================
 Leaf          Height      Placed at   Contents, from the bottom edge up
 ============  ==========  ==========  ====================================================
-sense_latch   45.2 um     y = 0       StrongARM latch, output latch, DOUT buffer
-bl_load       57.4 um     y = 45.2    MIM columns, rhigh loads, load switches, reference
+sense_latch   44.75 um    y = 0       StrongARM latch, output latch, DOUT buffer
+bl_load       57.4 um     y = 44.75   MIM columns, rhigh loads, load switches, reference
                                       select
-fuse_pair     33.5 um     y = 102.6   read devices, program devices, links, FT and FC
+fuse_pair     33.5 um     y = 102.15  read devices, program devices, links, FT and FC
                                       straps
 ============  ==========  ==========  ====================================================
 
-The column is 36.0 um by 136.1 um.
+The column is 36.0 um by 135.65 um.
 
 The true side (BL, FT, PD, RWLT, the T loads) is drawn in the left half and the complement
 side in the right half, as the mirror image about x = 18.0 um.
@@ -82,15 +82,19 @@ flow. Beyond the mirror, the following is drawn.
   under fuse_pair's read devices.
 * sense_latch: the input pair is common-centroid in one row (INP, INN, INN, INP) between a
   dummy at each end, with the tail halves outside the dummies. Every other device of the
-  true side has its complement in the mirror position.
+  true side has its complement in the mirror position, and so does its wiring. A net that
+  stays in one half shares its Metal3 row with its mirror net. The two nets of a pair that
+  crosses the centre line (INP and INN, XA and XB, OA and OB, YA and YB) run on
+  two tracks of equal span, with an empty track between them and a supply track or a second
+  track of one net on their outer sides.
 
 Wiring capacitance
 ------------------
 
 The schematic of the column carried an estimated 20 fF from each bit line to VSS. It was
-removed once the layout matched, and the extracted column now carries the wiring. Magic
-extracts 47.7 fF on BL and 46.0 fF on BLB (capacitance only), so the bit lines differ by
-1.7 fF.
+removed once the layout matched, and the extracted column now carries the wiring. Summed
+over every capacitor that Magic extracts on the net (capacitance only), BL carries 47.5 fF
+and BLB 47.7 fF.
 
 Program path
 ------------
@@ -157,7 +161,7 @@ Check                       Limit                           Result
 ==========================  ==============================  =================================
 DRC, PDK deck               no error                        no error
 LVS                         match                           match
-area                                                        4,890 um2
+area                                                        4,874 um2
 layout_rules, LU.b          lub_violations = 0              0 (worst distance 11.1 um)
 layout_rules, wide lines    wide_space_violations = 0       0 (nearest space 0.47 um)
 DC margin-read threshold    2.0 to 5.0 kohm                 3.24 (tt), 3.58 (ss_hot),

@@ -27,18 +27,19 @@ Rules
   FSOURCE at sf_cold and 20 ns for the link to blow, with margin. A, DIN and MARGIN are
   stable from 1 ns before RWL until STROBE falls, and from one cycle before PGM rises until
   one cycle after it falls. In a normal read STROBE rises 6 ns after RWL or later, and in a
-  margin read 24 ns after RWL or later, whatever the clock (see Read timing below).
+  margin read 30 ns after RWL or later and stays high for at least 4 ns, whatever the clock
+  (see Read timing below).
 * PGM falls before FSOURCE is released, and FSOURCE is requested (FS_REQ) only after VDD is
   valid.
 * The Icarus model of the array that surrounds the sequencer's testbench rejects a PGM pulse
-  shorter than the minimum, and an RWL-to-STROBE gap shorter than 6 ns in a normal read or
-  shorter than 24 ns in a margin read, so that a sequencer that breaks these rules fails its
+  shorter than the minimum, an RWL-to-STROBE gap shorter than 6 ns in a normal read or
+  shorter than 30 ns in a margin read, and a margin-read STROBE shorter than 4 ns, so that a sequencer that breaks these rules fails its
   own bench.
 
 Read timing
 -----------
 
-Both reads hold RWL for 3 ns after STROBE rises, and the next RWL follows 6 ns after RWL
+Both reads hold RWL for 1 ns after STROBE falls, and the next RWL follows 6 ns after RWL
 falls. Every bench of the array reads with these figures (benches/timeline.py and
 benches/margin_read.py take them from the same constants).
 
@@ -46,11 +47,23 @@ benches/margin_read.py take them from the same constants).
 read           RWL to STROBE, min  STROBE high  RWL high
 =============  ==================  ===========  ==========
 normal         6 ns                2 ns         9 ns
-margin         24 ns               2 ns         27 ns
+margin         30 ns               4 ns         35 ns
 =============  ==================  ===========  ==========
 
 The margin read is a tester mode and waits longer because each bit line carries 640 fF
 (CBT and CBC in bl_load) against the latch's kick. The tested bit line settles through the
 weak load and the link in parallel. A margin read held without a strobe at the threshold, on
 the schematic at ss_hot, settled with a time constant of about 4 ns and was 0.3 mV from its
-final value 24 ns after RWL rose.
+final value 24 ns after RWL rose. On the extracted column with the symmetric latch layout,
+margin_read at ss_cold put the threshold 3.0 % above its DC crossing with STROBE at 24 ns and
+2.5 % above it at 30 ns (and at 28 ns on the true side, rerun by hand), so the margin-read
+minimum is 30 ns.
+
+The margin read's STROBE also stays high twice as long as the normal read's. At the threshold
+the bit lines differ by a fraction of a millivolt, and a StrongARM that has not decided when
+SAE falls leaves DOUT at its preset, which is the fail value, so a short strobe moves the
+threshold up by the input that the latch needs to decide in time. On the extracted column at
+ss_cold the true side's threshold lay 7.9 % above its DC crossing with a 2 ns strobe and
+0.4 % above it with 4 ns (margin_read's true side with STROBE at 24 ns, rerun by hand on the
+extracted netlist that the CI run of commit 9d6d6cc simulated, before the latch's layout was
+made symmetric).

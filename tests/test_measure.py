@@ -135,9 +135,11 @@ def test_margin_reads_strobe_later_and_last_longer():
     assert margin - normal == 15.0
     rwl = line.levels["RWL"]
     falls = [time for (time, level), (_, before) in zip(rwl[1:], rwl) if level == "0" and before == "1"]
-    assert [round(fall - rise - timeline.EDGE, 3) for fall, rise in zip(falls, (normal, margin))] == [
-        timeline.STROBE_DELAY + 3.0, timeline.MARGIN_STROBE_DELAY + 3.0]
-    assert line.now - margin == timeline.MARGIN_STROBE_DELAY + 3.0 + 5.0
+    assert [round(fall - rise - timeline.EDGE, 3) for fall, rise in zip(falls, (normal, margin))] == [9.0, 35.0]
+    assert line.now - margin == 40.0
+    strobe = line.levels["STROBE"]
+    highs = [round(fall - rise, 3) for (rise, up), (fall, down) in zip(strobe[2::4], strobe[4::4])]
+    assert highs == [2.0, 4.0]
 
 
 def test_read_normal_timeline_leaves_complements():
@@ -206,5 +208,56 @@ def test_hold_checks_only_columns_already_read():
     assert [check.column for check in line.checks if check.what.startswith("column")] == [0]
     line.read(False)
     line.read(True, 5, "1", hold_others=True)
-    held = [check.column for check in line.checks if check.what.startswith("column") and "at 84 " in check.what]
+    held = [check.column for check in line.checks if check.what.startswith("column") and "at 100 " in check.what]
     assert held == [0, 1, 2, 3, 4, 6, 7]
+
+
+def pin_edges(line, pin):
+    """The start of each edge of a pin."""
+    points = line.levels[pin]
+    return [start for (_, level), (start, before) in zip(points[1:], points) if level != before]
+
+
+def test_patterns_hold_address_and_data_from_rwl_to_strobe_fall():
+    line = timeline.patterns()
+    windows = []
+    for read in line.reads:
+        width = timeline.MARGIN_STROBE_WIDTH if read["margin"] else timeline.STROBE_WIDTH
+        windows.append((read["rwl"] - timeline.SETUP, read["strobe"] + width + timeline.EDGE))
+    for pin in ("A_0", "A_1", "A_2", "DIN", "MARGIN"):
+        for time in pin_edges(line, pin):
+            assert not [window for window in windows if window[0] < time < window[1]], (pin, time)
+
+
+def test_early_change_moves_address_to_the_last_rwl_fall():
+    line = timeline.Timeline(early_change=True)
+    line.now = 2.0
+    line.read(False)
+    line.read(True, 3, "1")
+    rwl_fall = pin_edges(line, "RWL")[1]
+    assert rwl_fall == 3.0 + 9.0
+    assert pin_edges(line, "A_0") == [rwl_fall]
+    assert pin_edges(line, "MARGIN") == [rwl_fall]
+    late = timeline.Timeline()
+    late.now = 2.0
+    late.read(False)
+    late.read(True, 3, "1")
+    assert pin_edges(late, "A_0") == [late.reads[1]["rwl"] - timeline.SETUP]
+
+
+def test_step_guard_corners_every_step_inside_each_window():
+    line = timeline.step_guard(((0.002, 0.005),), 1.0).splitlines()[0]
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    points = [(float(time.rstrip("n")), int(level)) for time, level in zip(values[::2], values[1::2])]
+    assert points == [(0.0, 0), (2.0, 0), (3.0, 1), (4.0, 0), (5.0, 1), (6.0, 0)]
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+
+
+def test_supply_order_guard_covers_both_wake_ups():
+    text = timeline.supply_order_pins()
+    assert text.count(" 0 0\n") >= len(timeline.PINS)
+    corners = text.split("pwl(")[1].split(")")[0].split()[::2]
+    inside = [float(time.rstrip("n")) for time in corners if 4350.0 <= float(time.rstrip("n")) <= 4750.0]
+    assert len(inside) == 401
+    assert max(b - a for a, b in zip(inside, inside[1:])) == timeline.WAKE_STEP

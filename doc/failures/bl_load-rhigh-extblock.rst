@@ -25,7 +25,7 @@ bl_load sets the property MASKHINTS_EXTBLOCK on its rhigh generator cell, a rect
 0.18 um outside the resistor's poly (2.36 by 17.72 um for w = 2 um, l = 16.5 um). Magic
 then writes EXTBlock over the whole resistor, the fix-up leaves a cell that already has
 EXTBlock alone and adds nSD as before, and LVS matches. The values must be given to the
-property command as separate words: a single quoted list is used for the GDS of that
-session but is saved to the .mag as an empty property, so a level that reads the cell
+property command as separate words: a single quoted list is used for the GDS that the
+same Magic run writes but is saved to the .mag as an empty property, so a level that reads the cell
 back (the column) would lose it. A fix-up that grows EXTBlock from GatPoly and PolyRes
 together would cover every rhigh and rppd without the property.

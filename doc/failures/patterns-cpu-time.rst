@@ -37,3 +37,72 @@ analysis with steps of at most 0.5 ns, 269 s with no step limit and 270 s with s
 most 4 ns, so the step limit is not what costs. The deck keeps its 0.5 ns limit, which
 guarded the runs that stopped, and a tt run stays open in signoff/pending at about
 4.8 CPU-min.
+
+Charge floor and merged read edges
+----------------------------------
+
+On the extracted column, a tt run of 0xA5 accepted 6721 time points. A margin read took
+about 209 of them in its 33 ns. About 44 fell in the quiet stretches at the 0.5 ns step
+limit, and the rest in the 1 to 3 ns after each of the read's five edges (A, DIN and MARGIN,
+RWL rising, STROBE rising and falling, RWL falling), where the step stayed between 30 and
+90 ps. A program pulse took about 170 points, and the FSOURCE ramps and waits 135 in all.
+In a 70 ns piece of the deck (the operating point and two blank-screen margin reads), 89 %
+of the analysis went into the evaluation of the devices, at 3.8 Newton iterations a time
+point, and 16 % of the time points were rejected. The extracted column holds 138 MOS devices
+a column against 77 in its schematic, because each finger is extracted as a device of its
+own.
+
+The changes below were tried on that piece. They are compared by Newton iterations, because
+the CPU time of one run moved by a third with the load of the machine.
+
+=========================================  ===========  ========  ==========
+change                                     time points  rejected  iterations
+=========================================  ===========  ========  ==========
+none                                       565          93        2171
+steps of at most 4 ns                      490          93        2021
+bypass=1                                   565          93        2171
+abstol=1e-10                               565          93        2152
+chgtol=3e-14                               417          50        1697
+chgtol=1e-13                               330          25        1645
+chgtol=1e-12                               104          14        3676
+chgtol=1e-13, steps of at most 4 ns        255          27        1417
+A, DIN and MARGIN at the last RWL fall     540          93        2073
+the same with chgtol=3e-14                 389          45        1577
+=========================================  ===========  ========  ==========
+
+The default charge floor of the step control (chgtol, 10 fC) holds the many small charges of
+the PSP devices to a tighter error than their voltages need, and sets the step after every
+edge. The bit lines carry several hundred fC and stay under the relative tolerance. A whole
+tt run of 0xA5 with chgtol=1e-13 stopped at 159.79 ns ("Timestep too small; trouble with
+node vdd") while the latch of column 2 regenerated in a blank-screen margin read.
+
+The deck therefore sets chgtol=3e-14, and the pins of patterns move A, DIN and MARGIN with
+the RWL fall of the previous read, which the read rules allow once STROBE has fallen. RWL,
+STROBE, the program window and every check keep their times, and the pins of the other
+benches are unchanged.
+
+=============  ======  ===========  ===========  =============  =============
+run            errors  points, old  points, new  split_mv, old  split_mv, new
+=============  ======  ===========  ===========  =============  =============
+tt, 0x00       0       6729         5004         350.10         349.49
+tt, 0xFF       0       6711         5004         352.32         351.78
+tt, 0xA5       0       6721         5008         350.22         349.61
+tt, 0x5A       0       6724         5006         350.21         349.60
+ss_cold, 0xA5  0       6390         4782         208.66         208.08
+ss_cold, 0x5A  0       6380         4783         208.60         208.03
+sf_cold, 0xA5  0       6625         4906         280.74         280.07
+sf_cold, 0x5A  0       6627         4905         280.70         280.04
+ss_hot, 0xA5   0       6302         4652         239.41         238.71
+ff_cold, 0xA5  0       7154         5243         473.78         473.51
+=============  ======  ===========  ===========  =============  =============
+
+Against the old deck, BL minus BLB at every margin-read strobe moved by at most 0.1 mV. The
+split of the normal read, 6 ns after RWL while the bit lines still settle, fell by up to
+0.7 mV.
+
+Run at the same time on the same machine, the old and the new deck took 432 s and 314 s of
+analysis for 0xA5 at tt (30148 and 22232 Newton iterations, with 1287 and 584 rejected time
+points), a cut of 27 %. A tt run therefore stays above the specification's 3 CPU-min. A
+charge floor of 1e-13 saved only 3 % more in the piece and stopped the whole run above.
+With that floor, steps of at most 4 ns saved another 14 % of the iterations in the piece,
+but the 0.5 ns limit stays until a run of every corner shows that the stops do not return.

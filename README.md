@@ -43,7 +43,7 @@ link's drift over its life.
 | PGM | in | program pulse on link (A, DIN) |
 | MARGIN | in | margin read of the link that DIN selects in column A |
 | RWL | in | read cycle; every latch is preset to its fail value at its rise |
-| STROBE | in | latch strobe, at least 6 ns after RWL in a normal read and 24 ns in a margin read |
+| STROBE | in | latch strobe, at least 6 ns after RWL in a normal read and 30 ns in a margin read, high for at least 2 ns in a normal read and 4 ns in a margin read |
 | DOUT[7:0] | out | read data, held until the next read |
 
 ## Results
@@ -55,7 +55,7 @@ status column says only that some blocks of the bench were schematic. The shifte
 not run there, because its deck still named the leaf fuse_pair; rerun on the mended deck it
 gave 1.656 ns at sf_cold. Rows not measured or missed stand in signoff/pending with their
 figures. The column's own configuration, signoff/column.toml, passed whole in the same
-session (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and
+CI run (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and
 the wide-line spacing, and its planted fault). The drawn column is doc/column_layout.png.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
