@@ -14,7 +14,7 @@ all: netlists rtl benches layout
 include mk/rtl.mk
 include mk/layout.mk
 
-BENCH_PINS := patterns read_normal read_current program fsource_read supply_order
+BENCH_PINS := blank_screen patterns read_normal read_current program fsource_read supply_order
 
 benches: $(BENCH_PINS:%=build/benches/%_pins.sp)
 

@@ -89,6 +89,8 @@ def pattern_bit(pattern, index):
 def expected(check, pattern, table, vdd):
     value = check["value"]
     if isinstance(value, list) and value[0] == "bit":
+        if pattern is None:
+            raise MeasureError(f"{check['what']}: a check on a pattern bit in a bench without a pattern")
         return pattern_bit(pattern, value[1]) ^ int(value[2])
     if isinstance(value, list) and value[0] == "hold":
         return logic_at(table, f"dout_{check['column']}", value[1] * 1e-9, vdd)
@@ -111,11 +113,19 @@ def read_errors(table, schedule, pattern, vdd):
 
 
 def blown_errors(table, pattern, columns=8):
-    """Links whose fuse model ends in the wrong state: a true link blows for a 1, a complement link for a 0."""
+    """Links whose fuse model ends in the wrong state: a true link blows for a 1, a complement link for a 0.
+
+    With pattern None, every link must stay intact.
+    """
     wrong = []
     end = table["time"][-1]
     for column in range(columns):
-        for side, should in (("t", pattern_bit(pattern, column)), ("c", 1 - pattern_bit(pattern, column))):
+        if pattern is None:
+            blown = (("t", 0), ("c", 0))
+        else:
+            bit = pattern_bit(pattern, column)
+            blown = (("t", bit), ("c", 1 - bit))
+        for side, should in blown:
             state = value_at(table, f"blown_{side}{column}", end) > 0.5
             if state != bool(should):
                 wrong.append(f"link {side}{column} {'blown' if state else 'intact'}, expected {'blown' if should else 'intact'}")
@@ -168,6 +178,15 @@ def patterns(folder):
     normal = [read["strobe"] * 1e-9 for read in schedule["reads"] if not read["margin"]]
     print(f"errors = {len(wrong)}")
     print(f"split_mv = {1000 * smallest_split(table, normal):.2f}")
+
+
+def blank_screen(folder):
+    table = load_table(folder / "waves.txt")
+    schedule = json.loads((SCHEDULES / "blank_screen_schedule.json").read_text())
+    wrong = read_errors(table, schedule, None, environment_number("SIGNOFF_VDD")) + blown_errors(table, None)
+    for line in wrong:
+        print(f"miss: {line}")
+    print(f"errors = {len(wrong)}")
 
 
 def read_normal(folder):
@@ -270,20 +289,16 @@ def start_errors(table, state):
 def supply_order(folder):
     gates = [f"pd_{column}" for column in range(8)] + [f"pdb_{column}" for column in range(8)]
     fuses = [f"blown_{side}{column}" for side in "tc" for column in range(8)]
-    highest, blown, wrong = 0.0, 0, []
-    for late in (0, 1):
-        for state in (0, 1):
-            table = load_table(folder / f"waves_{late}_{state}.txt")
-            starts = [vector(table, f"lat_{shifter}")[0] for shifter in SHIFTERS]
-            print(f"start: late={late} state={state} lat - latb from {min(starts):.3f} to {max(starts):.3f} V")
-            wrong += [f"late={late}: {line}" for line in start_errors(table, state)]
-            highest = max(highest, *(max(abs(value) for value in vector(table, gate)) for gate in gates))
-            blown += sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)
+    state = int(environment_number("SIGNOFF_STATE"))
+    table = load_table(folder / "waves.txt")
+    starts = [vector(table, f"lat_{shifter}")[0] for shifter in SHIFTERS]
+    print(f"start: lat - latb from {min(starts):.3f} to {max(starts):.3f} V")
+    wrong = start_errors(table, state)
     if wrong:
         raise MeasureError("; ".join(wrong[:4]) + f" ({len(wrong)} in all)")
-    print(f"blown = {blown}")
-    print(f"pd_max_v = {highest:.4f}")
+    print(f"blown = {sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)}")
+    print(f"pd_max_v = {max(max(abs(value) for value in vector(table, gate)) for gate in gates):.4f}")
 
 
 if __name__ == "__main__":
-    {"patterns": patterns, "supply_order": supply_order, "fsource_read": fsource_read, "program": program, "read_normal": read_normal, "read_current": read_current}[sys.argv[1]](Path(os.environ.get("SIGNOFF_DIR", ".")))
+    {"blank_screen": blank_screen, "patterns": patterns, "supply_order": supply_order, "fsource_read": fsource_read, "program": program, "read_normal": read_normal, "read_current": read_current}[sys.argv[1]](Path(os.environ.get("SIGNOFF_DIR", ".")))

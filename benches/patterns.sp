@@ -1,4 +1,4 @@
-* patterns: blank screen, program, verify and read of a pattern on a fresh array
+* patterns: program, verify and read of a pattern on a fresh array
 
 .include ../build/benches/patterns_pins.sp
 .include fuse_model.sp

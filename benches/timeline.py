@@ -74,6 +74,9 @@ class Timeline:
         rise = start + SETUP
         delay = MARGIN_STROBE_DELAY if margin else STROBE_DELAY
         width = MARGIN_STROBE_WIDTH if margin else STROBE_WIDTH
+        if not strobe:
+            # a read with no strobe only presets DOUT, so RWL is held as long as in a normal read
+            delay, width = STROBE_DELAY, STROBE_WIDTH
         rwl_width = delay + width + RWL_AFTER_STROBE
         self.set("RWL", rise, "1")
         if strobe:
@@ -84,7 +87,7 @@ class Timeline:
         self.now = rise + rwl_width + READ_GAP - SETUP
         after = rise + delay + width + 0.5
         before = self.now + SETUP - 0.2
-        self.reads.append({"rwl": rise, "strobe": rise + delay, "margin": margin, "column": column})
+        self.reads.append({"rwl": rise, "strobe": rise + delay if strobe else None, "margin": margin, "column": column})
         for checked, value in (expect or {}).items():
             label = f"{'margin' if margin else 'normal'} read at {rise:g} ns, column {checked}"
             self.checks.append(Check(after, checked, value, label + " after strobe"))
@@ -127,13 +130,23 @@ class Timeline:
                 "reads": self.reads, "programs": self.programs, "late": getattr(self, "late", None)}
 
 
-def patterns(fsource="fsource"):
-    """Blank screen, every bit programmed in one FSOURCE window, margin verify, a normal read."""
+def blank_screen():
+    """Both margin reads of every bit on a fresh array, each failing to the preset value."""
     line = Timeline(early_change=True)
     line.now = 2.0
     for column in range(8):
         for din in (0, 1):
             line.read(True, column, str(din), expect={column: 1 - din}, hold_others=True)
+    return line
+
+
+def patterns(fsource="fsource"):
+    """Every bit programmed in one FSOURCE window, margin verify, a normal read.
+
+    The blank screen on a fresh array does not depend on the pattern, so it is a bench of its own.
+    """
+    line = Timeline(early_change=True)
+    line.now = 2.0
     line.program(fsource, [(column, bit(column)) for column in range(8)])
     for column in range(8):
         line.read(True, column, bit(column), expect={column: ("bit", column, False)}, hold_others=True)
@@ -211,30 +224,37 @@ def fsource_read(level="fsource_hold"):
     return line
 
 
-# supply_order: the stretches of each power-up and power-down in which VDD passes 0.25 to
-# 0.65 of its level and the logic and latches wake up, in us
-WAKE_WINDOWS = ((4.35, 4.75), (10.25, 10.65))
-WAKE_STEP = 1.0
+# supply_order: the stretch in which VDD passes 0.25 to 0.65 of its level and the logic and
+# latches wake up, in us, for each value of late (VDD rises 8 us after FSOURCE for 0, and falls
+# under FSOURCE for 1)
+WAKE_WINDOWS = {0: (10.25, 10.65), 1: (4.35, 4.75)}
+WAKE_STEP = 4.0
 
 
-def step_guard(windows, step):
-    """A source on a node of its own whose corners every step ns hold the time step to step inside each window (us)."""
-    points = [(0.0, 0)]
-    for start, end in windows:
-        count = round((end - start) * 1000.0 / step)
-        points += [(start * 1000.0 + index * step, index % 2) for index in range(count + 1)]
-        points.append((points[-1][0] + step, 0))
-    values = " ".join(f"{time:.3f}n {level}" for time, level in points)
-    return f"v_step_guard step_guard 0 pwl({values})\nr_step_guard step_guard 0 1meg\n"
+def step_guard(windows, step, selector="late"):
+    """A source on a node of its own whose corners every step ns hold the time step to step inside a window.
+
+    windows maps each value of the parameter selector, 0 or 1, to its window in us. The corners'
+    times follow the parameter, so that a run has the corners of its own window alone.
+    """
+    (start, end), (other, other_end) = windows[0], windows[1]
+    if abs((end - start) - (other_end - other)) > 1e-9:
+        raise ValueError("the two windows must be equally long")
+    shift = (other - start) * 1000.0
+    count = round((end - start) * 1000.0 / step)
+    times = [start * 1000.0 + index * step for index in range(count + 2)]
+    levels = [index % 2 for index in range(count + 1)] + [0]
+    values = " ".join(f"{{({time:.3f}+{selector}*({shift:.3f}))*1e-9}} {level}" for time, level in zip(times, levels))
+    return f"v_step_guard step_guard 0 pwl(0 0 {values})\nr_step_guard step_guard 0 1meg\n"
 
 
 def supply_order_pins():
-    """Every pin held low, and the step guard over the supply transitions."""
+    """Every pin held low, and the step guard over the run's supply transition."""
     lines = [f"v_{pin.lower()} pin_{pin.lower()} 0 0" for pin in PINS]
     return "\n".join(lines) + "\n" + step_guard(WAKE_WINDOWS, WAKE_STEP)
 
 
-BENCHES = {"patterns": patterns, "fsource_read": fsource_read, "program": program, "read_current": read_current, "read_normal": lambda: read_normal([column % 2 == 0 for column in range(8)])}
+BENCHES = {"blank_screen": blank_screen, "patterns": patterns, "fsource_read": fsource_read, "program": program, "read_current": read_current, "read_normal": lambda: read_normal([column % 2 == 0 for column in range(8)])}
 
 
 def main(name, folder):

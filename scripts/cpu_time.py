@@ -19,23 +19,24 @@ MARK = "Total analysis time"
 TIMES = "ngspice_times.txt"
 
 
-# CPU-min of each bench over a whole sign-off run of every configuration, so that .ci/run
-# stays within 30 minutes on 8 cores, about 205 CPU-min at seven busy cores
+# CPU-min of each bench over a whole sign-off run of every configuration. 30 minutes of .ci/run
+# on 8 cores hold about 231 CPU-min, and these budgets come to more (see the record).
 BUDGET = {
-    "patterns": 96.0,
-    "margin_window": 25.0,
-    "margin_read": 23.0,
-    "read_normal": 20.0,
-    "latch_offset": 15.0,
-    "fsource_read": 10.0,
-    "supply_order": 3.0,
-    "latch_late": 3.0,
+    "patterns": 70.0,
+    "margin_read": 35.0,
+    "read_normal": 30.0,
+    "fsource_read": 25.0,
+    "margin_window": 20.0,
+    "blank_screen": 18.0,
+    "supply_order": 18.0,
+    "latch_offset": 13.0,
+    "latch_late": 5.0,
     "program": 3.0,
+    "ctrl_decode": 2.0,
+    "read_current": 2.0,
     "margin_dc": 1.5,
-    "read_current": 1.5,
     "column_dc": 1.0,
-    "ctrl_decode": 1.0,
-    "shifter": 0.5,
+    "shifter": 1.0,
 }
 
 

@@ -61,8 +61,8 @@ def test_document_totals_each_bench_and_names_its_run(tmp_path):
     make_runs(tmp_path)
     text = cpu_time.document(cpu_time.bench_runs(tmp_path), "the test run")
     assert "the test run" in text
-    assert "margin_read  1     0.67     23.0             0.67" in text
-    assert "patterns     1     2.42     96.0             2.42" in text
+    assert "margin_read  1     0.67     35.0             0.67" in text
+    assert "patterns     1     2.42     70.0             2.42" in text
     assert "In all 3.09 CPU-min in 2 runs, against a budget of" in text
 
 

@@ -77,6 +77,20 @@ def test_blown_errors_follow_the_pattern(tmp_path):
     assert len(measure.blown_errors(table, 0b11, columns=2)) == 2
 
 
+def test_blown_errors_without_a_pattern_want_every_link_intact(tmp_path):
+    table = ramp_table(tmp_path, {f"blown_{side}{column}": (lambda ns, on=(side == "c" and column == 1): 1.0 if on else 0.0)
+                                  for side in "tc" for column in range(2)})
+    assert measure.blown_errors(table, None, columns=2) == ["link c1 blown, expected intact"]
+    assert len(measure.blown_errors(table, 0b00, columns=2)) == 1
+
+
+def test_a_pattern_check_without_a_pattern_fails(tmp_path):
+    table = ramp_table(tmp_path, {"dout_0": lambda ns: 0.0})
+    check = {"time": 3.0, "column": 0, "value": ["bit", 0, False], "what": "a"}
+    with pytest.raises(measure.MeasureError):
+        measure.read_errors(table, {"checks": [check]}, None, 1.2)
+
+
 @pytest.mark.parametrize("small", [0, 1])
 def test_smallest_split_either_column(tmp_path, small):
     splits = {0: 0.08, 1: 0.08}
@@ -115,13 +129,21 @@ def test_pattern_bits_in_timeline_agree_with_measure():
             assert eval(expression, {"int": lambda x: int(x // 1)}) == measure.pattern_bit(pattern, index)
 
 
-def test_patterns_timeline_checks():
-    line = timeline.patterns()
-    schedule = line.schedule()
+def test_blank_screen_timeline_checks():
+    schedule = timeline.blank_screen().schedule()
     blank = [check for check in schedule["checks"] if check["value"] in (0, 1)]
     assert len(blank) == 32
     assert {check["value"] for check in blank if check["column"] == 3} == {0, 1}
+    assert all(read["margin"] for read in schedule["reads"]) and len(schedule["reads"]) == 16
+    assert schedule["programs"] == []
+
+
+def test_patterns_timeline_checks():
+    line = timeline.patterns()
+    schedule = line.schedule()
+    assert [check for check in schedule["checks"] if check["value"] in (0, 1)] == []
     assert len(schedule["programs"]) == 8
+    assert schedule["programs"][0]["start"] < schedule["reads"][0]["rwl"]
     assert schedule["end_ns"] > schedule["programs"][-1]["start"]
     delays = {read["margin"]: read["strobe"] - read["rwl"] for read in schedule["reads"]}
     assert delays == {True: timeline.MARGIN_STROBE_DELAY, False: timeline.STROBE_DELAY}
@@ -140,6 +162,19 @@ def test_margin_reads_strobe_later_and_last_longer():
     strobe = line.levels["STROBE"]
     highs = [round(fall - rise, 3) for (rise, up), (fall, down) in zip(strobe[2::4], strobe[4::4])]
     assert highs == [2.0, 4.0]
+
+
+def test_reads_without_strobe_hold_rwl_as_a_normal_read():
+    line = timeline.Timeline()
+    line.now = 2.0
+    preset = line.read(True, 3, "1", strobe=False)
+    margin = line.read(True, 3, "1")
+    assert margin - preset == 15.0
+    rwl = line.levels["RWL"]
+    falls = [time for (time, level), (_, before) in zip(rwl[1:], rwl) if level == "0" and before == "1"]
+    assert [round(fall - rise - timeline.EDGE, 3) for fall, rise in zip(falls, (preset, margin))] == [9.0, 35.0]
+    assert len(line.levels["STROBE"]) == 5
+    assert [read["strobe"] for read in line.reads] == [None, margin + timeline.MARGIN_STROBE_DELAY]
 
 
 def test_read_normal_timeline_leaves_complements():
@@ -163,30 +198,41 @@ def test_largest_leg_in_either_order(tmp_path, large):
     assert measure.largest_leg(table, [{"strobe": 10.0}], ["a", "b"]) == pytest.approx(140e-6, rel=1e-6)
 
 
-def supply_order_runs(tmp_path, start=0.3):
+def supply_order_run(tmp_path, monkeypatch, state, start=0.3, gate=0.25, fuse=1.0):
     names = (["time"] + [f"pd_{c}" for c in range(8)] + [f"pdb_{c}" for c in range(8)]
              + [f"blown_{s}{c}" for s in "tc" for c in range(8)] + [f"lat_{name}" for name in measure.SHIFTERS])
-    cases = [(0, 0, 0.05, 0.0), (0, 1, 0.25, 0.0), (1, 0, 0.1, 1.0), (1, 1, 0.02, 0.0)]
-    for late, state, gate, fuse in cases:
-        rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]]
-                + [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:33]]
-                + [(start if state else -start) if time == 0 else 0.0 for name in names[33:]] for time in range(3)]
-        write(tmp_path / f"waves_{late}_{state}.txt", names, rows)
+    rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]]
+            + [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:33]]
+            + [(start if state else -start) if time == 0 else 0.0 for name in names[33:]] for time in range(3)]
+    write(tmp_path / "waves.txt", names, rows)
+    monkeypatch.setenv("SIGNOFF_STATE", str(state))
 
 
-def test_supply_order_figures(tmp_path, capsys):
-    supply_order_runs(tmp_path)
+@pytest.mark.parametrize("state", [0, 1])
+def test_supply_order_figures(tmp_path, monkeypatch, capsys, state):
+    supply_order_run(tmp_path, monkeypatch, state)
     measure.supply_order(tmp_path)
     text = capsys.readouterr().out
     assert "blown = 1" in text and "pd_max_v = 0.2500" in text
-    (tmp_path / "waves_1_1.txt").unlink()
+    supply_order_run(tmp_path, monkeypatch, state, gate=-0.4, fuse=0.0)
+    measure.supply_order(tmp_path)
+    text = capsys.readouterr().out
+    assert "blown = 0" in text and "pd_max_v = 0.4000" in text
+    (tmp_path / "waves.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.supply_order(tmp_path)
 
 
-@pytest.mark.parametrize("start", [-0.3, 0.05])
-def test_supply_order_fails_a_wrong_start(tmp_path, start):
-    supply_order_runs(tmp_path, start=start)
+def test_supply_order_needs_its_state(tmp_path, monkeypatch):
+    supply_order_run(tmp_path, monkeypatch, 1)
+    monkeypatch.delenv("SIGNOFF_STATE")
+    with pytest.raises(measure.MeasureError):
+        measure.supply_order(tmp_path)
+
+
+@pytest.mark.parametrize("state, start", [(1, -0.3), (1, 0.05), (0, 0.3)])
+def test_supply_order_fails_a_wrong_start(tmp_path, monkeypatch, state, start):
+    supply_order_run(tmp_path, monkeypatch, state, start=start if state else -start)
     with pytest.raises(measure.MeasureError, match="not in state"):
         measure.supply_order(tmp_path)
 
@@ -245,19 +291,31 @@ def test_early_change_moves_address_to_the_last_rwl_fall():
     assert pin_edges(late, "A_0") == [late.reads[1]["rwl"] - timeline.SETUP]
 
 
-def test_step_guard_corners_every_step_inside_each_window():
-    line = timeline.step_guard(((0.002, 0.005),), 1.0).splitlines()[0]
-    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
-    points = [(float(time.rstrip("n")), int(level)) for time, level in zip(values[::2], values[1::2])]
-    assert points == [(0.0, 0), (2.0, 0), (3.0, 1), (4.0, 0), (5.0, 1), (6.0, 0)]
-    times = [time for time, _ in points]
-    assert times == sorted(times)
+@pytest.mark.parametrize("late, first", [(0, 2.0), (1, 12.0)])
+def test_step_guard_corners_every_step_inside_the_window(late, first):
+    text = timeline.step_guard({0: (0.002, 0.005), 1: (0.012, 0.015)}, 1.0)
+    times = guard_times(text, late)
+    levels = [int(level) for level in text[text.index("pwl(") + 4:text.rindex(")")].split()[1::2]]
+    assert list(zip(times, levels)) == [(0.0, 0)] + [(pytest.approx(first + index), index % 2) for index in range(4)] + [(pytest.approx(first + 4), 0)]
 
 
-def test_supply_order_guard_covers_both_wake_ups():
+def guard_times(text, late):
+    corners = text[text.index("pwl(") + 4:text.rindex(")")].split()[::2]
+    return [eval(time.strip("{}").replace("late", str(late))) * 1e9 for time in corners]
+
+
+@pytest.mark.parametrize("late, window", [(0, (10250.0, 10650.0)), (1, (4350.0, 4750.0))])
+def test_supply_order_guard_follows_the_run(late, window):
     text = timeline.supply_order_pins()
     assert text.count(" 0 0\n") >= len(timeline.PINS)
-    corners = text.split("pwl(")[1].split(")")[0].split()[::2]
-    inside = [float(time.rstrip("n")) for time in corners if 4350.0 <= float(time.rstrip("n")) <= 4750.0]
-    assert len(inside) == 401
-    assert max(b - a for a, b in zip(inside, inside[1:])) == timeline.WAKE_STEP
+    times = guard_times(text, late)
+    assert times == sorted(times)
+    inside = [time for time in times if window[0] - 1e-6 <= time <= window[1] + 1e-6]
+    assert len(inside) == round((window[1] - window[0]) / timeline.WAKE_STEP) + 1
+    assert max(b - a for a, b in zip(inside, inside[1:])) == pytest.approx(timeline.WAKE_STEP)
+    assert len(times) == len(inside) + 2
+
+
+def test_step_guard_wants_equal_windows():
+    with pytest.raises(ValueError):
+        timeline.step_guard({0: (1.0, 1.4), 1: (2.0, 2.5)}, 1.0)
