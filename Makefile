@@ -7,7 +7,7 @@ BLOCKS := $(LEAVES) column
 
 XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists symbols benches test read signoff cpu-time crossings spread clean
+.PHONY: all netlists symbols benches test read signoff cpu-time plots crossings spread clean
 
 all: netlists rtl benches layout
 
@@ -41,6 +41,7 @@ build/xschem/column.spice: $(LEAVES:%=xschem/%.sym) $(LEAVES:%=xschem/%.sch)
 
 test: all
 	python3 -m pytest --version >/dev/null 2>&1 || python3 -m pip install --quiet pytest
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install --quiet matplotlib
 	python3 -m pytest -q tests
 
 read: all
@@ -53,6 +54,11 @@ signoff: all
 # the record of bench CPU times, from the logs of the last whole sign-off run
 cpu-time:
 	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst
+
+# the datasheet's plots and table of characteristics, from the last whole sign-off run
+plots:
+	python3 scripts/plot_datasheet.py build/signoff/ditfusetrim "$(RUN)" doc
+	python3 scripts/characteristics.py build/signoff/ditfusetrim/spec/table.md "$(RUN)" doc/characteristics.rst
 
 # the column's drawing for the datasheet
 doc/column_layout.png: build/layout/column.gds scripts/plot_layout.py

@@ -106,3 +106,15 @@ points), a cut of 27 %. A tt run therefore stays above the specification's 3 CPU
 charge floor of 1e-13 saved only 3 % more in the piece and stopped the whole run above.
 With that floor, steps of at most 4 ns saved another 14 % of the iterations in the piece,
 but the 0.5 ns limit stays until a run of every corner shows that the stops do not return.
+
+Blank screen as a bench of its own
+----------------------------------
+
+The 16 blank-screen margin reads of a fresh array do not depend on the pattern, so each
+corner ran them four times. They are now the bench blank_screen, run once a corner, with
+the same checks (every read fails to its preset value, every other latch holds, no link
+blows). Through `signoff sim` at tt on the extracted column, patterns for 0xA5 then took
+201 s of analysis in 2,733 time points (errors=0, split 349.27 mV, as with the blank screen
+in it), and blank_screen 205 s (errors=0). Steps of at most 2 ns in place of 0.5 ns cut
+the points of the old deck from 5,392 to 3,826 but the analysis only from 395 s to 355 s,
+and moved the split by 1.8 mV, so the 0.5 ns limit stays. A tt run remains over 3 CPU-min.

@@ -1,0 +1,186 @@
+ditfusetrim datasheet
+=====================
+
+ditfusetrim is an 8-bit one-time-programmable trim store for IHP SG13G2. It holds the
+production trim word of a radio transceiver in eight differential eFuse pairs and reads it
+back with no reference voltage.
+
+Each bit is a pair of rsil links (0.5 um by 2 um). Programming blows the true link for a 1 or
+the complement link for a 0, through an 80 um thick-oxide program device whose gate a level
+shifter drives to FSOURCE. A normal read puts equal strong rhigh loads on both links of every
+pair and lets a PMOS-input StrongARM latch in each column compare the two bit lines, so a
+blown link of 1 kohm or more reads correctly against an intact one. A margin read, used on
+the tester, puts a weak load of three strong units on one chosen link and compares it with a
+1.1 kohm rppd reference leg under a strong load. Its pass threshold is therefore about
+3 x 1.1 kohm, and the gap to the 1 kohm of the normal read is the guard band against the
+link's drift over its life.
+
+The drawn core is one column (link pair, loads and latch), placed eight times.
+
+.. image:: column_layout.png
+
+Pins
+----
+
+=========  =========  ===================================================================
+pin        direction  function
+=========  =========  ===================================================================
+VDD, VSS   supply     core supply, 1.2 V (1.08 to 1.32 V)
+FSOURCE    supply     program supply, 3.0 to 3.6 V while programming, at most 50 mV while
+                      reading
+A[2:0]     in         bit address of a program pulse or a margin read
+DIN        in         value to program, or value whose link a margin read tests
+PGM        in         program pulse on the link that A and DIN select
+MARGIN     in         selects a margin read of column A
+RWL        in         read cycle; every latch that the read uses is preset at its rise
+STROBE     in         latch strobe
+DOUT[7:0]  out        read data, held until the next read
+=========  =========  ===================================================================
+
+Modes
+-----
+
+==============  =======================  ===================================================
+mode            pins                     operation
+==============  =======================  ===================================================
+idle            PGM = 0, RWL = 0         bit lines held at VSS, loads and read devices off,
+                                         every program gate clamped to VSS
+normal read     RWL = 1, MARGIN = 0      strong loads on both links of every column, every
+                                         DOUT preset to 0, all eight latches fired by STROBE
+margin read     RWL = 1, MARGIN = 1      column A alone. The link that DIN selects gets the
+                                         weak load, the other bit line gets the strong load
+                                         and the reference leg. DOUT[A] is preset to the
+                                         inverse of DIN and returns DIN where the link is
+                                         above the threshold. The other DOUT bits hold.
+program         PGM = 1, RWL = 0         program gate of link (A, DIN) driven to FSOURCE
+==============  =======================  ===================================================
+
+Program and read exclude each other. A blank pair reads DOUT[A] different from DIN in both
+margin reads. After a link is programmed, the margin read with the same A and DIN must
+return DIN. Because a margin read presets DOUT[A] to the fail value, a read that never
+evaluates fails its verify instead of passing on stale data.
+
+Decode
+------
+
+The control logic decodes the pins for the whole array as
+
+* normal = RWL and not MARGIN and not PGM, margin = RWL and MARGIN and not PGM,
+* RWLT = normal or (margin and DIN), RWLC = normal or (margin and not DIN),
+
+and for column i, with sel = (A = i), a margin read of the column is margin and sel, and a
+program pulse is PGM and not RWL and sel. The true bit line gets the weak load in a margin
+read with DIN = 1 and the strong load in a normal read or a margin read with DIN = 0, where
+it is also joined to the reference leg. The complement bit line is the mirror image. The
+latch is strobed by STROBE in every read that loads its column, and preset to the inverse of
+DIN in a margin read and to 0 in a normal read by a pulse of about 1 ns at the rise of RWL.
+
+Timing
+------
+
+A, DIN and MARGIN must be stable from 1 ns before RWL rises until STROBE falls, and from
+1 ns before PGM rises until it falls.
+
+=============================================  ==========  ==========
+parameter                                      normal      margin
+=============================================  ==========  ==========
+RWL rise to STROBE rise, minimum               6 ns        30 ns
+STROBE high, minimum                           2 ns        4 ns
+STROBE fall to RWL fall, minimum               1 ns        1 ns
+RWL fall to the next RWL rise, minimum         6 ns        6 ns
+RWL rise to DOUT valid, with STROBE at 6 ns    10 ns max   not stated
+=============================================  ==========  ==========
+
+A normal read::
+
+    RWL     ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+    STROBE  ___________________/‾‾‾‾‾‾‾\_________________
+    DOUT    ‾‾‾‾\____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (a 1)
+            ====X====== preset 0 =====X=== valid, held ====
+               |<------ 6 ns ---->|
+               |<------ access, at most 10 ns -->|
+
+Every DOUT drops to 0 for several ns in every normal read, from the preset at the rise of
+RWL until its latch decides after STROBE rises, so DOUT is sampled only after the access
+time. A margin read has the same shape with STROBE at least 30 ns after RWL and at least
+4 ns high, and only DOUT[A] is preset (to the inverse of DIN). The margin read waits longer
+because each bit line carries 640 fF against the latch's kick, and the tested bit line
+settles through the weak load.
+
+A program pulse::
+
+    FSOURCE ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+    A, DIN  ==X=============================X========
+    PGM     ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________
+
+PGM rises only with FSOURCE settled at its level and falls before FSOURCE falls. The
+program gate reaches FSOURCE less 0.1 V within 50 ns of PGM, and the link blows within
+20 ns at the program current (at least 20 mA at slow, 3.0 V FSOURCE and 85 C, and at most
+110 mA at fast, 3.6 V and -40 C, which the FSOURCE straps carry). The sequencer holds PGM for
+at least 100 ns.
+
+Electrical characteristics
+--------------------------
+
+Every row of the sign-off with its limit and the worst figure of the run named below. In the
+status column, "on the schematic" says that some block of the bench was simulated from its
+schematic; the column was simulated from its extracted layout in every bench of the array,
+and the other blocks (level shifters, supply guard, reference leg and the control logic on
+kit cells) from their schematics. Rows not met stand in signoff/pending with their figures.
+
+.. include:: characteristics.rst
+
+The margin-read threshold against link resistance, with the read held, at each corner (the
+DC crossing of BL and BLB; the transient threshold lies within 3 % of it):
+
+.. image:: datasheet_margin_threshold.png
+
+The bit lines of the timed normal read of a 1 kohm blown link at each corner:
+
+.. image:: datasheet_normal_read.png
+
+The link current of a program pulse through the bench fuse model, which blows a link that
+has carried more than 10 mA for about 20 ns:
+
+.. image:: datasheet_program_pulse.png
+
+Tester procedure
+----------------
+
+Supplies
+  VDD must be valid before FSOURCE rises, and FSOURCE must fall before VDD is removed. The
+  array stays safe when this order is broken, because the supply guard clamps every program
+  gate while VDD is missing (no link blew with FSOURCE up 10 us before VDD or with VDD
+  removed under FSOURCE, at tt, sf_cold and ff_cold). FSOURCE is driven to 3.0 to 3.6 V
+  only for programming, and held at VSS, at most 50 mV, for every read. A read with
+  FSOURCE left above VSS returns the correct value or the fail value, never a false pass.
+
+Blank screen
+  Both margin reads of every bit of a fresh array, each of which must return the inverse of
+  its DIN. A bit that passes either margin read has a blown link and is rejected.
+
+Program and verify
+  For each bit, FSOURCE is raised and settled, PGM is pulsed with A and DIN = the bit's
+  value, PGM falls, and FSOURCE is released to VSS. The bit is then verified by the margin
+  read with the same A and DIN, which must return DIN, and the opposite link of the pair is
+  margin-read, which must still read intact. A pair with both links blown would otherwise
+  read back as 0 and pass its verify.
+
+Retry and fail
+  A bit that fails its verify is programmed once more and verified again. A bit that fails
+  its second verify, or whose opposite link reads blown, fails the part.
+
+Final read
+  A normal read returns the trim word on DOUT[7:0], valid at most 10 ns after RWL with
+  STROBE 6 ns after RWL.
+
+The margin read is a test mode. Its threshold lies between 2.0 and 5.0 kohm at every corner,
+so a link that passes it in production keeps more than the 1 kohm that the normal read needs
+through its drift over life.
+
+Sequencer
+---------
+
+fuse_sequencer runs the procedure above from a START pulse, on a clock within its stated
+range, with every pulse as a count of clock cycles. Its steps, states and fail codes are
+given in the reference page Program-and-verify sequencer.

@@ -1,0 +1,64 @@
+Whole sign-off over its 30 minutes
+==================================
+
+Failure
+-------
+
+A clean clone of the project with an empty HOME ran .ci/run in 46 min 39 s (338 CPU-min of
+user time on 8 cores), against the 30 minutes that the specification aims at. Both
+configurations ended as expected (column SIGNOFF PASS, ditfusetrim SIGNOFF OPEN on its
+pending rows). The ngspice logs of that run held 289 CPU-min of analysis, and 30 minutes
+hold about 231 CPU-min at the packing of that run.
+
+Cause
+-----
+
+The pattern bench took 132 CPU-min of it, because each of its 20 runs repeated the same
+blank screen of 16 margin reads on a fresh array (each 41 ns with the 30 ns margin-read
+strobe delay) before the pattern was written. The latch offset search stepped at 5 ps,
+and supply_order ran its four cases one after the other in one ngspice run of about
+13 minutes at sf_cold, most of it at the breakpoints of its step guard (1 ns apart over
+both wake-up windows, about 3,700 of the 4,750 time points of a case).
+
+Attempts
+--------
+
+Every attempt below ran one bench at one corner through `signoff sim` on the extracted
+column, beside up to seven other runs.
+
+=================================================  ==========================================  ===========
+change                                             result                                      kept
+=================================================  ==========================================  ===========
+latch_offset steps of 20 ps in place of 5 ps       vos_mv of samples 1 to 3 unchanged (4.44,   yes
+                                                   0.54, -0.93), nominal figures unchanged;
+                                                   49 to 17 CPU-s a sample
+latch_late steps of 20 ps                          the 0.2 ns strobe's SAE fall was not        no
+                                                   found (measure out of interval)
+patterns steps of at most 2 ns, not 0.5 ns         3,826 time points in place of 5,392, but    no
+                                                   355 s against 395 s of analysis, and the
+                                                   split moved by 1.8 mV
+margin_read at reltol=1e-3, not 1e-4               tt and ss_cold unchanged, 4 min 50 s in     no
+                                                   place of 8 min 25 s at tt, but the ff_cold
+                                                   shift moved from +0.92 % to -0.11 %
+margin_window reads at reltol=1e-3                 55.7 CPU-s a sample at ff_cold, about the   no
+                                                   same as at 1e-4
+supply_order at trtol=7 with the 1 ns step guard   12 min 56 s against 12 min 49 s at          no
+                                                   sf_cold, the guard sets the steps
+supply_order guard corners 4 ns apart              6 min 20 s, blown=0 and pd_max_v=0.1921     yes
+                                                   as before
+the four supply-order cases as four runs, each     1 min 37 s on 4 cores, 79 to 87 CPU-s a     yes
+guarded at its own wake-up alone                   case, pd_max_v=0.1921 at late=0, state=1
+the blank screen as a bench of its own, run once   patterns 0xA5 at tt in 201 s of analysis    yes
+a corner                                           (2,733 points, errors=0, split 349.27 mV
+                                                   as before), blank_screen 205 s, errors=0
+presetting reads without a strobe held to the      read_normal at ss_cold 126 s of analysis,   yes
+normal read's RWL width (9 ns)                     misreads=0, split 61.22 mV, access
+                                                   8.009 ns, 10 samples correct
+=================================================  ==========================================  ===========
+
+Fix
+---
+
+The kept changes above, and the benches listed in signoff/ditfusetrim.toml with the longest
+runs first. The record of bench CPU times is renewed from the next whole run, and the time
+of that run is in signoff/pending while it stays over 30 minutes.
