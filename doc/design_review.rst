@@ -42,7 +42,8 @@ Findings
        FSOURCE at most 50 mV when RWL rises.
      - fsource_read at tt and ss_cold with FSOURCE held at 0.1, 0.2, 0.5 and 3.0 V, where a
        result must be the correct value or the fail value (row fsource_left_high). The
-       sequencer case is not built yet.
+       sequencer bench's case where FS_ACK falls with FSOURCE still high must end in FAIL
+       (row sequencer_bench).
    * - FSOURCE falling while PGM is still high leaves PD floating near 0.5 V, and the
        program device then leaks in parallel with the link and raises the verify threshold.
      - Moderate
@@ -83,16 +84,19 @@ Findings
        defect) never evaluates, so the blank screen and the verify pass on preset values and
        the part reads 0.
      - Serious
-     - The sequencer must wait for FS_ACK low before any read and must margin-read the
-       opposite link after each verify (Program-and-verify sequencer, Rules).
-     - Not built yet; the case stands in signoff/pending.
+     - The sequencer waits for FS_ACK low and a settling count before any read, and
+       margin-reads the opposite link after each verify (Program-and-verify sequencer,
+       Procedure).
+     - The sequencer bench's cases of both links blown by one pulse, for DATA 0 and 1 (row
+       sequencer_bench), and the planted logic fault that skips the opposite-link read.
    * - The sequencer and the array share no PGM width, clock range or strobe delay, so a
        sequencer clocked too fast ends PGM before the program gate is up.
      - Moderate
-     - The rules for the clock range, the PGM width and the hold of A and DIN are stated in
-       the description Program-and-verify sequencer, section Rules, and the sequencer's
-       array model must reject short pulses.
-     - Not built yet; the case stands in signoff/pending.
+     - The clock range (10 to 100 MHz), the PGM width and the hold of A and DIN are cycle
+       counts of the sequencer (Program-and-verify sequencer, Clock and cycle counts), and
+       its array model rejects short pulses and short strobe delays.
+     - The sequencer bench, with 0xA5 at 10 MHz beside the runs at 100 MHz (row
+       sequencer_bench).
 
 Repairs after the first whole run
 ---------------------------------
@@ -123,8 +127,9 @@ review of the corners, layout, model and sequencer work, found the cases below.
      - The margin-read minimum of 30 ns, and a margin-read STROBE of at least 4 ns, are
        written in the description Program-and-verify sequencer, section Read timing.
        benches/timeline.py and benches/margin_read.py take them from the same constants.
-     - Every array bench and margin_read read with it. The sequencer and its array model
-       are not built yet and stand in signoff/pending.
+     - Every array bench and margin_read read with it, and the sequencer's margin-read
+       strobe delay of 4 cycles gives 40 ns at 100 MHz. Its array model rejects a margin
+       read strobed less than 30 ns after RWL (row sequencer_bench).
    * - Changing margin_kickback from 10 % to 3 % would revise a limit in place.
      - Moderate
      - A new row, margin_threshold_shift, at 3 %; margin_kickback stays at 10 %.

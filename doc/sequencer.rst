@@ -1,40 +1,121 @@
 Program-and-verify sequencer
 ============================
 
-The fuse_sequencer block is not built yet. Its rows in the sign-off configuration stand in
-signoff/pending until it is. This page holds the rules that the block must keep, so that
-it is designed against them from the start.
+fuse_sequencer (rtl/fuse_sequencer.sv) runs the production procedure of the array on the
+macro's pins. It screens the array blank, programs one bit at a time with a margin-read
+verify and a read of the pair's other link, retries a bit that fails its verify once, and
+ends with a normal read that loads the trim word into TRIM. It is synthesisable
+SystemVerilog on one clock with an active-low asynchronous reset, and every pulse it gives
+the array is a count of clock cycles.
 
-Production procedure
---------------------
-
-The sequencer screens the array blank, programs one bit at a time with a margin-read verify,
-retries a bit that fails its verify once, and then raises FAIL with the bit in FAIL_BIT.
-
-Rules
+Ports
 -----
 
-* Before any read, the sequencer waits for FS_ACK low, where FS_ACK low means that FSOURCE
-  is below 50 mV, and then for a settling time given as a cycle count. A run that is reset
-  while FSOURCE is high therefore cannot start its blank screen on a supply that is still
-  falling.
-* After each verify of a link, the opposite link of the same pair is margin-read as well,
-  and the bit is flagged unless that link still reads intact. A pair with both links blown
-  (a reset or level-shifter defect) otherwise passes the blank screen on the preset value
-  and passes its verify, and reads back as 0.
-* The clock period lies in a stated range, and every pulse is a cycle count. PGM stays high
-  for at least 100 ns, which covers 50 ns for the level shifter to bring the program gate to
-  FSOURCE at sf_cold and 20 ns for the link to blow, with margin. A, DIN and MARGIN are
-  stable from 1 ns before RWL until STROBE falls, and from one cycle before PGM rises until
-  one cycle after it falls. In a normal read STROBE rises 6 ns after RWL or later, and in a
-  margin read 30 ns after RWL or later and stays high for at least 4 ns, whatever the clock
-  (see Read timing below).
-* PGM falls before FSOURCE is released, and FSOURCE is requested (FS_REQ) only after VDD is
-  valid.
-* The Icarus model of the array that surrounds the sequencer's testbench rejects a PGM pulse
-  shorter than the minimum, an RWL-to-STROBE gap shorter than 6 ns in a normal read or
-  shorter than 30 ns in a margin read, and a margin-read STROBE shorter than 4 ns, so that a sequencer that breaks these rules fails its
-  own bench.
+==============  =========  ==========================================================================
+Port            Direction  Function
+==============  =========  ==========================================================================
+CLK             in         clock, 10 to 100 MHz
+RSTN            in         asynchronous reset, active low, which holds every output at 0
+START           in         a rising edge starts a run when BUSY is low (synchronised inside)
+DATA[7:0]       in         word to program, taken when START is seen; held until BUSY rises
+FS_REQ          out        request for FSOURCE at its program level
+FS_ACK          in         high once FSOURCE is at its program level, low once it is below 50 mV (synchronised inside)
+A[2:0]          out        array pin, bit address
+DIN             out        array pin, value to program or to verify
+PGM             out        array pin, program pulse
+MARGIN          out        array pin, margin read
+RWL             out        array pin, read cycle
+STROBE          out        array pin, latch strobe
+DOUT[7:0]       in         array pin, read data
+BUSY            out        high from START until the run ends
+DONE            out        high from the end of a run until the next START
+FAIL            out        the run ended on a fault, given by FAIL_BIT and FAIL_CODE
+FAIL_BIT[2:0]   out        bit of the fault
+FAIL_CODE[1:0]  out        kind of fault (see Fail codes)
+TRIM[7:0]       out        word from the final normal read, held until the next one
+==============  =========  ==========================================================================
+
+The block has no VDD_OK input. RSTN must be held low until VDD is valid (by the power-on
+reset, for example), and FS_REQ is reset low, so FSOURCE is never requested before VDD is
+valid. START and FS_ACK pass through two-stage synchronisers. DOUT is not synchronised,
+because it is sampled only as RWL falls, at least one cycle after STROBE fell, when every
+latch holds its decision.
+
+Clock and cycle counts
+----------------------
+
+The clock lies between 10 and 100 MHz. The counts are parameters, and their defaults keep
+every rule of the array at 100 MHz. A slower clock only lengthens the pulses, and at 10 MHz
+the default program pulse is 1 us. The margin read's strobe delay is four cycles rather than
+three, because three cycles give exactly 30 ns at 100 MHz and leave nothing for the skew
+between the RWL and STROBE outputs.
+
+============================  ======  =======  ======  ====================================
+Interval                      Cycles  100 MHz  10 MHz  Rule and parameter
+============================  ======  =======  ======  ====================================
+A, DIN, MARGIN before RWL     1       10 ns    100 ns  at least 1 ns
+RWL to STROBE, normal         1       10 ns    100 ns  at least 6 ns (STROBE_DELAY_CYCLES)
+RWL to STROBE, margin         4       40 ns    400 ns  at least 30 ns
+                                                       (MARGIN_STROBE_DELAY_CYCLES)
+STROBE high, normal           1       10 ns    100 ns  at least 2 ns (STROBE_CYCLES)
+STROBE high, margin           1       10 ns    100 ns  at least 4 ns (MARGIN_STROBE_CYCLES)
+RWL after STROBE falls        1       10 ns    100 ns  at least 1 ns (RWL_HOLD_CYCLES)
+RWL low between reads         2       20 ns    200 ns  at least 6 ns
+A, DIN, MARGIN before PGM     1       10 ns    100 ns  at least one cycle
+PGM high                      10      100 ns   1 us    at least 100 ns (PGM_CYCLES)
+PGM low before FS_REQ falls   1       10 ns    100 ns  PGM falls first
+A, DIN, MARGIN after PGM      13      130 ns   1.3 us  at least one cycle
+FS_ACK low to RWL             14      140 ns   1.4 us  FSOURCE below 50 mV, then settled
+                                                       (SETTLE_CYCLES = 10)
+============================  ======  =======  ======  ====================================
+
+The last two rows are minimums. They hold the two synchroniser stages, the settling count
+and the read's set-up, and grow with the time that FSOURCE takes to fall.
+
+Reads follow each other every 5 cycles (normal) or 8 cycles (margin).
+
+Procedure
+---------
+
+A run starts with FS_REQ low. The sequencer waits for FS_ACK low and then for the settling
+count before its first read, so a run that starts while FSOURCE is still falling (after a
+reset during a program window, say) does not read on it.
+
+1. Blank screen. Both margin reads of every bit are made, bit 0 first and DIN = 0 before
+   DIN = 1. A blank pair reads DOUT[A] different from DIN in both.
+2. Program. For bit i, A = i and DIN = DATA[i] are set, and FS_REQ is raised. When FS_ACK is
+   seen high, PGM is raised for PGM_CYCLES. PGM falls a cycle before FS_REQ, and the
+   sequencer then waits for FS_ACK low and the settling count. Every bit is programmed, since
+   each pair blows its true link for a 1 and its complement link for a 0.
+3. Verify. The margin read with A = i and DIN = DATA[i] must return DIN. If it does not, the
+   bit is programmed and verified once more, and a second failure ends the run.
+4. Opposite link. The margin read with DIN = !DATA[i] must return DATA[i], which says that
+   the pair's other link still reads intact. A pair that lost both links reads 0 in a normal
+   read whatever was programmed, and would otherwise pass both its verify and, with DATA[i] =
+   0, the final read.
+5. Final read. After bit 7, a normal read loads TRIM as RWL falls. TRIM changes only then,
+   never while the latches hold their preset, and it keeps its value when a run fails before
+   this read. A word that differs from DATA ends the run with FAIL.
+
+At the end of a run BUSY falls and DONE rises in the same cycle, with FAIL, FAIL_BIT and
+FAIL_CODE, and FS_REQ, PGM, RWL and STROBE are low. A reset during a program pulse drops PGM
+and FS_REQ together. FSOURCE then falls at its own rate, so PGM is still low before FSOURCE
+leaves its program level, but the pulse is cut short and the next run's blank screen flags
+a link that blew partly.
+
+Fail codes
+----------
+
+=========  ========  ============================================================
+FAIL_CODE  Name      Meaning (FAIL_BIT gives the bit)
+=========  ========  ============================================================
+0          blank     a blank-screen read found a link of the bit already blown
+1          verify    the verify failed after the retry
+2          opposite  the other link of the pair no longer reads intact
+3          readback  the final normal read differs from DATA (lowest wrong bit)
+=========  ========  ============================================================
+
+FAIL_CODE and FAIL_BIT are 0 whenever FAIL is low.
 
 Read timing
 -----------
@@ -67,3 +148,65 @@ ss_cold the true side's threshold lay 7.9 % above its DC crossing with a 2 ns st
 0.4 % above it with 4 ns (margin_read's true side with STROBE at 24 ns, rerun by hand on the
 extracted netlist that the CI run of commit 9d6d6cc simulated, before the latch's layout was
 made symmetric).
+
+Testbench
+---------
+
+benches/sequencer.py compiles the block, benches/efuse_array_model.sv and
+benches/sequencer_tb.sv with Icarus (iverilog -g2012), runs them in vvp and prints the three
+figures of the sign-off rows. A compile error, a run that does not reach $finish, or a figure
+line that is missing, garbled or printed twice makes the bench exit non-zero. The testbench
+counts cycles and never wall-clock time. Every case has a limit of 6000 cycles, and the whole
+run stops without figures after 200,000.
+
+The array model holds the state of every link and blows one only at the end of a PGM pulse
+of at least 100 ns with FSOURCE at its program level (3.0 V) throughout. FSOURCE ramps to
+3.3 V in 200 ns after FS_REQ rises and to 0 V in 300 ns after it falls, and FS_ACK rises at
+3.0 V and falls below 50 mV. At the rise of RWL the model presets DOUT to the fail value (0
+on every bit in a normal read, !DIN on bit A in a margin read), and it gives DOUT the
+decision 1 ns after STROBE falls. A pair with both links intact or both blown reads 0 in a
+normal read. The model counts and prints a violation, and leaves DOUT at its preset, for each
+of these:
+
+* a PGM pulse shorter than 100 ns, or PGM without FSOURCE at its program level;
+* FS_REQ falling while PGM is high or in the same instant;
+* a read with FSOURCE above 50 mV at the rise of RWL or STROBE;
+* an RWL-to-STROBE gap below 6 ns (normal) or 30 ns (margin), or STROBE high for less than
+  2 ns (normal) or 4 ns (margin);
+* RWL falling less than 1 ns after STROBE, or rising less than 6 ns after the last read;
+* A, DIN or MARGIN changing from 1 ns before RWL rises until STROBE falls, or from a clock
+  cycle before PGM rises until a cycle after it falls;
+* PGM with RWL high, or STROBE without RWL.
+
+=========================================  ===================================================
+Case                                       Expected
+=========================================  ===================================================
+0x00, 0xFF, 0xA5, 0x5A, fresh array        pass, TRIM = word, one pulse on each programmed link
+0xA5 at 10 MHz (1 us pulses)               pass
+true link of bit 5 stuck (0xA5)            FAIL verify on bit 5 after two pulses
+complement link of bit 2 stuck (0x5A)      FAIL verify on bit 2 after two pulses
+a link that blows on the retry, each side  pass, two pulses on that link
+second run without a reset (0xA5, 0x5A)    pass, TRIM changes once, from a5 to 5a
+normal read of bit 2 inverted (0x5A)       FAIL readback on bit 2, TRIM = 5e
+bit 6 (DATA 0) or bit 7 (DATA 1) loses     FAIL opposite on that bit
+both links to one pulse
+one link blown before the run, each side   FAIL blank, FSOURCE never requested
+FS_ACK falls with FS_REQ while FSOURCE     FAIL verify on bit 0; only reads with FSOURCE high
+takes 3 us to fall                         are counted as violations
+reset while FSOURCE is high, then a run    outputs low at once, the run waits and passes
+=========================================  ===================================================
+
+Every case but the FSOURCE one must give no violation, and no link may take a pulse that
+DATA does not call for. The figures are these.
+
+==============  ====================================================================
+Figure          Counts
+==============  ====================================================================
+failures        every wrong result, pulse count or TRIM change, and every violation
+stuck_missed    stuck-link cases that did not end in FAIL verify on the stuck bit
+reset_unknowns  output bits unknown at each falling clock edge and just after each
+                reset, from the first reset to the end
+==============  ====================================================================
+
+The planted fault tests/faults/fuse_sequencer_no_opposite_read.patch leaves out the
+opposite-link read, and the two cases of a pair that loses both links fail on it.
