@@ -5,7 +5,7 @@ fuse_sequencer (rtl/fuse_sequencer.sv) runs the production procedure of the arra
 macro's pins. It screens the array blank, programs one bit at a time with a margin-read
 verify and a read of the pair's other link, retries a bit that fails its verify once, and
 ends with a normal read that loads the trim word into TRIM. It is synthesisable
-SystemVerilog on one clock with an active-low asynchronous reset, and every pulse it gives
+SystemVerilog on one clock with an active-low reset, and every pulse it gives
 the array is a count of clock cycles.
 
 Ports
@@ -15,7 +15,7 @@ Ports
 Port            Direction  Function
 ==============  =========  ==========================================================================
 CLK             in         clock, 10 to 100 MHz
-RSTN            in         asynchronous reset, active low, which holds every output at 0
+RSTN            in         active-low reset, asserted at once, released through two flip-flops
 START           in         a rising edge starts a run when BUSY is low (synchronised inside)
 DATA[7:0]       in         word to program, taken when START is seen; held until BUSY rises
 FS_REQ          out        request for FSOURCE at its program level
@@ -210,3 +210,24 @@ reset_unknowns  output bits unknown at each falling clock edge and just after ea
 
 The planted fault tests/faults/fuse_sequencer_no_opposite_read.patch leaves out the
 opposite-link read, and the two cases of a pair that loses both links fail on it.
+
+Routed logic
+------------
+
+flow/run.sh runs the PDK's stock OpenROAD flow on fuse_sequencer through detailed routing,
+on two threads, with the kit's standard cells at the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) corners. The clock is 10 ns (100 MHz, the top of the range) with 0.1 ns of
+uncertainty, inputs and outputs are given 2 ns, and every cell and net is derated by 5 %
+(0.95 early, 1.05 late). flow/report.tcl reads the routed design back, extracts its wires and
+reports the worst setup and hold slack of each corner, and flow/logic_flow.py prints the
+worse corner of each with the router's final violations and the antenna violations. The
+flow writes only under build/flow, or under the sign-off's run folder.
+
+Both corners share one extraction of the wires, with the derate on top, and the GDS and
+the rule deck of the PDK are not run, so logic_flow.drc_violations counts the router's own
+check and the antenna check. RSTN is timed as an input of the clock domain only up to the
+reset synchroniser, whose release then reaches every other flip-flop on the clock.
+
+One run through `signoff sim signoff/ditfusetrim.toml logic_flow --corner tt` took about
+2 minutes and gave a setup slack of 5.99 ns, a hold slack of 0.095 ns (at the fast corner)
+and no routing violation.

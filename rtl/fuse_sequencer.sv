@@ -63,13 +63,24 @@ module fuse_sequencer #(
     logic [2:0] bit_index;
     logic blank_din, retried;
 
+    // reset, asserted at once and released on the clock
+    logic [1:0] reset_sync;
+    logic reset_n;
+
+    always_ff @(posedge CLK or negedge RSTN) begin
+        if (!RSTN) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
     // synchronisers
     logic [1:0] start_sync, ack_sync;
     logic start_last;
     logic start_seen, fs_ack;
 
-    always_ff @(posedge CLK or negedge RSTN) begin
-        if (!RSTN) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             start_sync <= 2'b00;
             ack_sync   <= 2'b00;
             start_last <= 1'b0;
@@ -107,8 +118,8 @@ module fuse_sequencer #(
     end
 
     // sequence
-    always_ff @(posedge CLK or negedge RSTN) begin
-        if (!RSTN) begin
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n) begin
             state     <= IDLE;
             step      <= BLANK;
             count     <= '0;
