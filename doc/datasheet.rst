@@ -181,6 +181,27 @@ through its drift over life.
 Sequencer
 ---------
 
-fuse_sequencer runs the procedure above from a START pulse, on a clock within its stated
-range, with every pulse as a count of clock cycles. Its steps, states and fail codes are
-given in the reference page Program-and-verify sequencer.
+fuse_sequencer runs the procedure above from a START pulse on a clock of 10 to 100 MHz, and
+every pulse that it gives the array is a count of clock cycles. At 100 MHz a normal read
+strobes 10 ns after RWL, a margin read 40 ns after RWL for 10 ns, and PGM is 100 ns long.
+It raises FS_REQ for the tester's FSOURCE supply and reads only after FS_ACK reports
+FSOURCE below 50 mV and a settling count has passed.
+
+=====================  ===========================================================
+tester step            what the sequencer does
+=====================  ===========================================================
+supplies               holds FS_REQ low from reset, so FSOURCE is requested only in
+                       a run, after RSTN was released with VDD valid
+blank screen           both margin reads of every bit, FAIL_CODE 0 on a blown link
+program                FS_REQ, then PGM for PGM_CYCLES with A = i and DIN = DATA[i];
+                       PGM falls a cycle before FS_REQ
+verify                 margin read with the same A and DIN after FS_ACK falls and the
+                       settling count, then the margin read of the other link
+retry and fail         one more pulse and verify, then FAIL_CODE 1; FAIL_CODE 2 where
+                       the other link reads blown
+final read             a normal read loads TRIM as RWL falls; FAIL_CODE 3 where the
+                       word differs from DATA
+=====================  ===========================================================
+
+The reference page Program-and-verify sequencer gives its ports, cycle counts, fail codes,
+testbench and routed timing.

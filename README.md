@@ -96,7 +96,8 @@ the wide-line spacing, and its planted fault). The drawn column is doc/column_la
 ## Tools
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout (with its Python module), Yosys,
-Icarus Verilog and Python 3 with pytest, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is the machine's `signoff` command, which runs every
+Icarus Verilog, OpenROAD with the OpenROAD flow scripts under FLOW_HOME, and Python 3 with
+pytest and matplotlib, and the IHP SG13G2 kit under PDK_ROOT. Sign-off is the machine's `signoff` command, which runs every
 bench at every corner and holds each figure to the specification. Only a run whose last line
 is SIGNOFF PASS is signed off. Open rows are listed in signoff/pending with their measured
 figures.
@@ -116,9 +117,10 @@ whole sign-off.
 | xschem | leaf schematics and the column |
 | layout | Magic scripts that draw fuse_pair, bl_load, sense_latch and the column |
 | spice | the 1 by 8 array and the macro |
-| rtl | efuse_ctrl in SystemVerilog |
+| rtl | efuse_ctrl and the program-and-verify sequencer fuse_sequencer in SystemVerilog |
 | scripts | synthesis script, the writer of the control logic's SPICE netlist, the layout rule checks, the layout plot and the writers of the CPU and spread records |
-| benches | ngspice benches and the Python that measures them |
+| benches | ngspice benches, the Python that measures them, and the sequencer's Icarus testbench with its model of the array |
+| flow | the OpenROAD flow script, configuration and constraints of fuse_sequencer, and the bench that reads its reports |
 | signoff | sign-off configurations (the array, and the drawn column alone), locked limits, open items and the records run outside CI |
-| doc | design review, sequencer rules and read timing, column layout, corner crossings, threshold spread, CPU times and design failure notes |
+| doc | datasheet, design review, sequencer and read timing, column layout, corner crossings, threshold spread, CPU times and design failure notes |
 | tests | tests of the measurement code, the layout rule checks and the control logic, hand-made layout cases and the planted faults |
