@@ -217,3 +217,20 @@ review of the corners, layout, model and sequencer work, found the cases below.
        threshold shifted in opposite directions at the process extremes).
      - margin_read at every corner (row margin_threshold_shift, 2.49 % at ss_cold on the
        extracted column).
+   * - A slip that halves Rref moves the model's threshold and the transistors' together
+       (3 x 0.55 = 1.65 kohm), so model_agreement stays met, and the misread row is a
+       stretch row that never fails.
+     - Serious
+     - A project row, model_threshold, holds the model's own threshold from the column's
+       operating points to 2.0 to 5.0 kohm at every corner.
+     - model_threshold at every corner, and the planted fault
+       tests/faults/ref_leg_short_strings.patch, which ties the middle node of each string
+       of the reference leg to FSOURCE, so that Rref halves and the row fails.
+   * - The transistor threshold of the model bench costs about 150 CPU-s a corner at 7
+       bisection steps on both sides, and a run without samples loads no mismatch models.
+     - Moderate
+     - The model bench bisects the true side alone to about 2 %, and takes the offset and
+       threshold sigmas from each device's sensitivity times the kit's mismatch
+       coefficient (Read model).
+     - model at every corner (row model_agreement), about 200 CPU-s a corner in runs
+       through `signoff sim` at tt, ss_cold and ff_cold.
