@@ -40,6 +40,10 @@ BUDGET = {
 }
 
 
+# benches that run no ngspice, whose CPU time the record leaves out
+OTHER_TOOLS = {"sequencer": "Icarus Verilog", "logic_flow": "the OpenROAD flow"}
+
+
 class NoTime(RuntimeError):
     pass
 
@@ -78,6 +82,8 @@ def bench_runs(spec):
     """(bench, run, seconds, logs) for every run folder under a sign-off run's spec folder."""
     rows = []
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        if bench.name in OTHER_TOOLS:
+            continue
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             seconds, logs = run_seconds(run)
             rows.append((bench.name, run.name, seconds, logs))
@@ -127,6 +133,8 @@ def document(rows, run_name):
                 for bench, (count, total, largest) in totals.items()]),
         "",
         f"In all {minutes(grand)} CPU-min in {len(rows)} runs, against a budget of {sum(BUDGET.values()):.1f} CPU-min.",
+        *textwrap.wrap("Not in the record, because ngspice does not run in them: "
+                       + ", ".join(f"{bench} ({tool})" for bench, tool in sorted(OTHER_TOOLS.items())) + ".", 92),
         "",
         "Every run",
         "---------",

@@ -42,6 +42,18 @@ def test_bench_runs_sum_the_steps_of_a_command_bench(tmp_path):
     assert rows == [("margin_read", "tt", pytest.approx(40.0), 2), ("patterns", "tt_pattern_0", pytest.approx(145.25), 1)]
 
 
+def test_bench_runs_leave_out_the_benches_of_other_tools(tmp_path):
+    make_runs(tmp_path)
+    (tmp_path / "sequencer" / "tt").mkdir(parents=True)
+    (tmp_path / "logic_flow" / "tt").mkdir(parents=True)
+    assert [row[0] for row in cpu_time.bench_runs(tmp_path)] == ["margin_read", "patterns"]
+    text = cpu_time.document(cpu_time.bench_runs(tmp_path), "the test run")
+    assert "logic_flow (the OpenROAD flow), sequencer (Icarus Verilog)" in text.replace("\n", " ")
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.bench_runs(tmp_path)
+
+
 def test_bench_runs_fail_on_a_run_without_a_time(tmp_path):
     deck, _ = make_runs(tmp_path)
     (deck / "run.log").write_text("No. of Data Rows : 3854\n")
