@@ -122,11 +122,13 @@ at least 100 ns.
 Electrical characteristics
 --------------------------
 
-Every row of the sign-off with its limit and the worst figure of the run named below. In the
+Every row of the sign-off with its limit and its worst figure in the whole sign-off of
+.ci/run on a clean clone of 03cfddb (2026-12-24), which ended SIGNOFF PASS. In the
 status column, "on the schematic" says that some block of the bench was simulated from its
 schematic; the column was simulated from its extracted layout in every bench of the array,
 and the other blocks (level shifters, supply guard, reference leg and the control logic on
-kit cells) from their schematics. Rows not met stand in signoff/pending with their figures.
+kit cells) from their schematics. The model rows come from the read model, the sequencer
+and routing rows from Icarus Verilog and the OpenROAD flow. Every row was met in that run.
 
 .. include:: characteristics.rst
 
@@ -139,8 +141,10 @@ The bit lines of the timed normal read of a 1 kohm blown link at each corner:
 
 .. image:: datasheet_normal_read.png
 
-The link current of a program pulse through the bench fuse model, which blows a link that
-has carried more than 10 mA for about 20 ns:
+The current of the first program pulse of the program bench through an intact link at the
+corners of the program-current rows (ss_hot for the least, ff_cold for the peak). That bench
+holds no fuse model, so the link carries the current to the end of the pulse; in the pattern
+bench a fuse model blows a link that has carried more than 10 mA for about 20 ns:
 
 .. image:: datasheet_program_pulse.png
 

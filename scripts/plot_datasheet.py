@@ -56,7 +56,7 @@ def _numeric(row):
 
 
 def caption(axes, run_name, source):
-    axes.set_title(f"{run_name}, {source}\n{WHERE}", fontsize=7, loc="left")
+    axes.set_title(f"{run_name},\n{source}; {WHERE}", fontsize=7, loc="left")
 
 
 def margin_threshold(spec, run_name, out):
@@ -107,7 +107,7 @@ def program_pulse(spec, run_name, out, schedules):
     axes.set_xlabel("time from PGM (ns)")
     axes.set_ylabel(f"link current, {name[2:]} (mA)")
     axes.legend(fontsize=7)
-    caption(axes, run_name, f"program, first pulse ({pulse['width']:g} ns), bench fuse")
+    caption(axes, run_name, f"program, first pulse ({pulse['width']:g} ns), intact link, no fuse model")
     return save(figure, out / "datasheet_program_pulse.png")
 
 

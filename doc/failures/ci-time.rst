@@ -60,5 +60,15 @@ Fix
 ---
 
 The kept changes above, and the benches listed in signoff/ditfusetrim.toml with the longest
-runs first. The record of bench CPU times is renewed from the next whole run, and the time
-of that run is in signoff/pending while it stays over 30 minutes.
+runs first: the late-decision row, whose bench runs its 78 short ngspice runs one after
+another, is the first of the project's rows.
+
+Result
+------
+
+The next whole .ci/run, on a clean clone of 03cfddb with an empty HOME, took 28 min 43 s
+(208 CPU-min of user time) on 8 cores, with nothing else running on the machine. Both
+configurations ended SIGNOFF PASS. The ngspice logs of that run hold 197 CPU-min of
+analysis in 151 runs (record Bench CPU time, renewed from that run), against 289 CPU-min
+before the kept changes. The time is a record of each whole run, not a gate: the wall
+time of a run moves with the load of the machine, and nothing in CI is judged by seconds.

@@ -118,3 +118,11 @@ blows). Through `signoff sim` at tt on the extracted column, patterns for 0xA5 t
 in it), and blank_screen 205 s (errors=0). Steps of at most 2 ns in place of 0.5 ns cut
 the points of the old deck from 5,392 to 3,826 but the analysis only from 395 s to 355 s,
 and moved the split by 1.8 mV, so the 0.5 ns limit stays. A tt run remains over 3 CPU-min.
+
+In the whole .ci/run on a clean clone of 03cfddb (2026-12-24, seven runs at a time on
+8 cores, nothing else on the machine), every one of the 20 pattern runs took less than
+3 CPU-min of analysis: 155 to 158 s at tt (155.2 s for 0xA5), and 177.1 s at most, at
+sf_cold for 0xA5. The earlier 201 s was one tt run beside other runs of `signoff sim`.
+The figures of every run are in the record Bench CPU time. The budget holds there with
+little room, and the time of a run moves with the load of the machine, so it is a record
+of each whole run and not a gate.

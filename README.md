@@ -48,50 +48,56 @@ link's drift over its life.
 
 ## Results
 
-The table is spec/table.md of the whole sign-off run of 2026-12-24 (signoff run
-signoff/ditfusetrim.toml -j 7). The column (fuse_pair, bl_load and sense_latch) was simulated
-from its extracted layout, every other block from its schematic; "on the schematic" in the
-status column says only that some blocks of the bench were schematic. The shifter row did
-not run there, because its deck still named the leaf fuse_pair; rerun on the mended deck it
-gave 1.656 ns at sf_cold. Rows not measured or missed stand in signoff/pending with their
-figures. The column's own configuration, signoff/column.toml, passed whole in the same
-CI run (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and
-the wide-line spacing, and its planted fault). The drawn column is doc/column_layout.png.
+The table is spec/table.md of the whole sign-off of .ci/run on a clean clone of 03cfddb
+(2026-12-24), which ended SIGNOFF PASS for both configurations in 28 min 43 s on 8 cores.
+The column (fuse_pair, bl_load and sense_latch) was simulated from its extracted layout,
+every other block from its schematic; "on the schematic" in the status column says only that
+some blocks of the bench were schematic. The model rows come from the model, which takes
+its parameters from simulations of the column that its bench makes at each corner; the
+sequencer and routing rows from Icarus Verilog and the OpenROAD flow. All three planted faults of the array were caught
+there. The column's own configuration, signoff/column.toml, passed whole in the same run
+(DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and the
+wide-line spacing, and its planted layout fault). The drawn column is doc/column_layout.png.
+The two open items, which no sign-off row judges, are in signoff/pending: the latch offset
+bench at one corner crossing outside CI, and the program path's current against the kit's
+DC figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Normal read correct for a blown link of 1 kohm or more | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Margin-read threshold | at least 2, at most 5 | 2.8359 | kohm | ff_cold | 2.8359 | 3.995 | met on the schematic |
+| Margin-read threshold | at least 2, at most 5 | 2.9395 | kohm | ff_cold | 2.9395 | 3.648 | met on the schematic |
 | Margin read fails a link just below its threshold and passes one just above | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Latch input offset sigma, untrimmed, typical, mismatch run | at most 8 | 4.4757 | mV | tt, sigma of 40 samples | 4.4757 | 4.4757 | met |
-| Access from RWL to DOUT | at most 10 | 8.063 | ns | ss_hot | 8.063 | 8.063 | met on the schematic |
+| Latch input offset sigma, untrimmed, typical, mismatch run | at most 8 | 4.7232 | mV | tt, sigma of 40 samples | 4.7232 | 4.7232 | met |
+| Access from RWL to DOUT | at most 10 | 8 | ns | ss_hot | 8 | 8 | met on the schematic |
 | Program current into an intact link | at least 20 | 27.323 | mA | ss_hot | 27.323 | 27.323 | met on the schematic |
-| Read current through any leg | at most 150 | 121.98 | uA | ff_cold | 121.98 | 121.98 | met on the schematic |
-| Read-mode VDD current | at most 3 | 2.2701 | mA | tt | 2.2701 | 2.2701 | met on the schematic |
+| Read current through any leg | at most 150 | 121.99 | uA | ff_cold | 121.99 | 121.99 | met on the schematic |
+| Read-mode VDD current | at most 3 | 2.3122 | mA | tt | 2.3122 | 2.3122 | met on the schematic |
 | 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, typical | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
 | 0x00, 0xFF, 0xA5 and 0x5A written on a fresh array and read, every corner | at most 0 | 0 |  | tt pattern=0 | 0 | 0 | met on the schematic |
-| Model against transistors on the margin-read threshold | at most 10 |  | % |  |  |  | not measured |
-| Model estimate of the misread probability, log10, for a 1 kohm blown link | at most -9 |  |  |  |  |  | not measured (stretch) |
-| Self-checking sequencer bench | at most 0 |  |  |  |  |  | not measured |
-| A link that never passes verify is flagged | at most 0 |  |  |  |  |  | not measured |
-| Outputs known after reset | at most 0 |  |  |  |  |  | not measured |
-| Setup slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack after routing, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations | at most 0 |  |  |  |  |  | not measured |
-| No link blows with FSOURCE up 10 us before VDD, or with VDD removed under FSOURCE | at most 0 |  |  |  |  |  | not measured |
-| Every program gate stays below 0.3 V in both supply-order cases, from both shifter states | at most 0.3 |  | V |  |  |  | not measured |
-| A read with FSOURCE above VSS returns the correct value or the fail value | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors on the margin-read threshold | at most 10 | 0.90203 | % | ff_cold | 0.033645 | 0.90203 | met on the schematic |
+| Model estimate of the misread probability, log10, for a 1 kohm blown link | at most -9 | -100.63 |  | ss_cold | -242.44 | -100.63 | met on the schematic (stretch) |
+| Self-checking sequencer bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| A link that never passes verify is flagged | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs known after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Setup slack after routing, slow and fast | at least 0 | 5.9875 | ns | tt | 5.9875 | 5.9875 | met |
+| Hold slack after routing, slow and fast | at least 0 | 0.0946 | ns | tt | 0.0946 | 0.0946 | met |
+| Routing violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| DOUT samples after a strobe cut during the decision that are mid-rail or hold neither the preset nor the decided value | at most 0 | 0 |  | ss_cold | 0 | 0 | met |
+| No link blows with FSOURCE up 10 us before VDD, or with VDD removed under FSOURCE | at most 0 | 0 |  | tt late=0 state=0 | 0 | 0 | met on the schematic |
+| Every program gate stays below 0.3 V in both supply-order cases, from both shifter states | at most 0.3 | 0.1921 | V | sf_cold late=0 state=1 | 0.0001 | 0.1921 | met on the schematic |
+| A read with FSOURCE above VSS returns the correct value or the fail value | at most 0 | 0 |  | tt fsource_hold=0.1 | 0 | 0 | met on the schematic |
 | Peak program current into an intact link, against the 110 mA of the FSOURCE straps | at most 110 | 55.724 | mA | ff_cold | 55.724 | 55.724 | met on the schematic |
 | The program gate is below 0.1 V when RWL rises after FSOURCE fell before PGM | at most 0.1 | 0 | V | ss_hot | 0 | 0 | met on the schematic |
 | Margin verifies after FSOURCE fell before PGM pass a link above the threshold and an open link | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic |
+| Both margin reads of every bit on a fresh array fail to the preset value, and the other latches hold | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| The model's own margin-read threshold from the column's operating points, so that a slip moving the model and the transistors together is caught | at least 2, at most 5 | 2.9126 | kohm | ff_cold | 2.9126 | 3.5776 | met on the schematic |
 | Margin-read threshold from operating points, where BL and BLB cross | at least 2, at most 5 | 2.9126 | kohm | ff_cold | 2.9126 | 3.5778 | met on the schematic |
-| Transient margin threshold against its DC crossing; the plan's 6 mV kickback budget at 18.75 mV/kohm is 0.32 kohm, 10 % of 3.2 kohm | at least -10, at most 10 | 12.97 | % | ss_cold | -2.63 | 12.97 | missed on the schematic |
-| Transient margin threshold within 3 % of its DC crossing at every corner, so that the corners move it no further than the operating points do | at least -3, at most 3 | 12.97 | % | ss_cold | -2.63 | 12.97 | missed on the schematic |
+| Transient margin threshold against its DC crossing; the plan's 6 mV kickback budget at 18.75 mV/kohm is 0.32 kohm, 10 % of 3.2 kohm | at least -10, at most 10 | 2.49 | % | ss_cold | 0.92 | 2.49 | met on the schematic |
+| Transient margin threshold within 3 % of its DC crossing at every corner, so that the corners move it no further than the operating points do | at least -3, at most 3 | 2.49 | % | ss_cold | 0.92 | 2.49 | met on the schematic |
 | efuse_ctrl on kit cells gives every control level of idle, normal read, margin reads and program, and the preset pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Program gate within 0.1 V of FSOURCE after IN rises | at most 50 |  | ns |  |  |  | not measured |
+| Program gate within 0.1 V of FSOURCE after IN rises | at most 50 | 1.6559 | ns | sf_cold | 1.6559 | 1.6559 | met on the schematic |
 | Normal read correct for a blown link of 1 kohm or more, under mismatch | at most 0 | 0 |  | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| Under mismatch, a margin read passes a 2.0 kohm link as intact and fails a 5.0 kohm link as blown, both sides | at most 0 |  |  |  |  |  | not measured |
-| DOUT samples after a strobe cut during the decision that are mid-rail or hold neither the preset nor the decided value | at most 0 | 1 |  | ss_cold | 1 | 1 | missed |
+| Under mismatch, a margin read passes a 2.0 kohm link as intact and fails a 5.0 kohm link as blown, both sides | at most 0 | 0 |  | ff_cold sample 1 | 0 | 0 | met on the schematic |
 
 ## Tools
 
