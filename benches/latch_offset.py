@@ -23,6 +23,10 @@ PRESET_AT = 0.3
 PRESET_WIDTH = 1.0
 STROBE_AT = 2.0
 STROBE_WIDTH = 2.0
+# the offset search strobes for the margin read's minimum STROBE high time: offset sets the
+# margin threshold, and on the extracted column at ss_cold the latch needs more than the
+# normal read's 2 ns to decide an input of a few mV (note: Offset search stopped at ss_cold)
+SEARCH_STROBE_WIDTH = 4.0
 PRESET_SAMPLE = 1.9
 HOLD_SAMPLE = 4.6
 LATE_SAMPLE = 5.4
@@ -44,8 +48,16 @@ def pulse(start, width, vdd="{vdd}"):
 
 
 def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, vdd=1.2, inputs_v=None,
-         timed=False, kick=False):
-    """Deck body for one read: preset DOUT to preset, then strobe with INP - INN = differential_mv."""
+         timed=False, kick=False, strobe_ns=None):
+    """Deck body for one read: preset DOUT to preset, then strobe with INP - INN = differential_mv.
+
+    The strobe is STROBE_WIDTH long unless strobe_ns is given; the samples after it and the
+    end of the run keep their distance from the strobe's fall.
+    """
+    width = STROBE_WIDTH if strobe_ns is None else strobe_ns
+    if not width > 0:
+        raise ValueError(f"strobe width {width!r} ns")
+    later = width - STROBE_WIDTH
     if inputs_v is None:
         inputs_v = ((common_mv + differential_mv / 2) / 1000, (common_mv - differential_mv / 2) / 1000)
     kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -61,7 +73,7 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
         f"xrblb blbsrc inn 0 rppd w=1e-6 l={rppd_length_um(sources[1])}e-6 m=1 b=0",
         "",
         "* controls from kit buffers",
-        f"vsae saesrc 0 {pulse(STROBE_AT, STROBE_WIDTH)}",
+        f"vsae saesrc 0 {pulse(STROBE_AT, width)}",
         f"vpre presrc 0 {pulse(PRESET_AT, PRESET_WIDTH)}",
         f"vpval pvalsrc 0 {'{vdd}' if preset else 0}",
         "xbsae sae saesrc vdd 0 sg13g2_buf_1",
@@ -77,10 +89,10 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
         "",
         ".control",
         "save v(dout) v(sae) v(inp) v(inn)" if kick else "save v(dout) v(sae)",
-        f"tran 20p {STOP}n",
+        f"tran 20p {STOP + later:g}n",
         f"meas tran dout_preset find v(dout) at={PRESET_SAMPLE}n",
-        f"meas tran dout_held find v(dout) at={HOLD_SAMPLE}n",
-        f"meas tran dout_late find v(dout) at={LATE_SAMPLE}n",
+        f"meas tran dout_held find v(dout) at={HOLD_SAMPLE + later:g}n",
+        f"meas tran dout_late find v(dout) at={LATE_SAMPLE + later:g}n",
     ]
     if timed:
         lines += [
@@ -90,7 +102,7 @@ def deck(differential_mv, common_mv=COMMON_MV, sources=NORMAL_SOURCE, preset=0, 
             "print t_decide_ns",
         ]
     if kick:
-        end = STROBE_AT + STROBE_WIDTH
+        end = STROBE_AT + width
         lines += [
             f"meas tran inp_top max v(inp) from={STROBE_AT}n to={end}n",
             f"meas tran inn_top max v(inn) from={STROBE_AT}n to={end}n",
@@ -194,11 +206,12 @@ def main():
         return 1
     latch = Latch(float(os.environ["SIGNOFF_VDD"]))
     try:
-        offset = bisect(latch.decide)
+        offset = bisect(lambda mv: latch.decide(mv, strobe_ns=SEARCH_STROBE_WIDTH))
         print(f"vos_mv = {offset:.2f}")
         print(f"t_decide_ns = {latch.decision_time(offset + OVERDRIVE_MV):.3f}")
         if not os.environ.get("SIGNOFF_SEED"):
-            margin = bisect(lambda mv: latch.decide(mv, common_mv=MARGIN_COMMON_MV, sources=MARGIN_SOURCE))
+            margin = bisect(lambda mv: latch.decide(mv, common_mv=MARGIN_COMMON_MV, sources=MARGIN_SOURCE,
+                                                    strobe_ns=SEARCH_STROBE_WIDTH))
             print(f"vos_margin_mv = {margin:.2f}")
             kick_inp, kick_inn = latch.kick()
             print(f"kick_inp_mv = {kick_inp:.1f}")

@@ -217,6 +217,17 @@ review of the corners, layout, model and sequencer work, found the cases below.
        threshold shifted in opposite directions at the process extremes).
      - margin_read at every corner (row margin_threshold_shift, 2.49 % at ss_cold on the
        extracted column).
+   * - The latch offset search strobed for the normal read's 2 ns, and on the extracted
+       column at ss_cold a step a few mV from the offset was still being decided when SAE
+       fell, so the bench stopped in every mismatch sample there and at the crossing
+       ss_cold_rlow.
+     - Moderate
+     - The offset searches strobe for 4 ns, the margin read's minimum, whose threshold the
+       offset sets; the reads 10 mV either side, the high-input reads and the decision time
+       keep 2 ns (note: Offset search stopped at ss_cold).
+     - latch_offset (row latch_offset at tt; 40 samples at ss_cold and the six crossings run
+       through `signoff sim` and `make crossings`); tests of the deck's strobe in
+       tests/test_latch_offset.py.
    * - A slip that halves Rref moves the model's threshold and the transistors' together
        (3 x 0.55 = 1.65 kohm), so model_agreement stays met, and the misread row is a
        stretch row that never fails.

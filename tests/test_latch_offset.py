@@ -108,3 +108,49 @@ def test_deck_source_impedances_follow_their_sides():
 
 def test_rppd_length_for_one_kohm():
     assert latch_offset.rppd_length_um(1000.0) == pytest.approx(3.6, abs=0.05)
+
+
+def test_default_deck_strobes_for_two_ns():
+    body = latch_offset.deck(0.0)
+    assert "vsae saesrc 0 pwl(0 0 2.0n 0 2.150n {vdd} 4.0n {vdd} 4.150n 0)" in body
+    assert "meas tran dout_held find v(dout) at=4.6n" in body
+    assert "meas tran dout_late find v(dout) at=5.4n" in body
+    assert "tran 20p 5.5n" in body
+
+
+def test_a_longer_strobe_moves_the_samples_after_its_fall():
+    body = latch_offset.deck(0.0, strobe_ns=4.0)
+    assert "vsae saesrc 0 pwl(0 0 2.0n 0 2.150n {vdd} 6.0n {vdd} 6.150n 0)" in body
+    assert "meas tran dout_held find v(dout) at=6.6n" in body
+    assert "meas tran dout_late find v(dout) at=7.4n" in body
+    assert "tran 20p 7.5n" in body
+    assert "meas tran dout_preset find v(dout) at=1.9n" in body
+
+
+@pytest.mark.parametrize("width", [0.0, -2.0])
+def test_a_strobe_of_no_width_raises(width):
+    with pytest.raises(ValueError):
+        latch_offset.deck(0.0, strobe_ns=width)
+
+
+def test_the_offset_searches_use_the_margin_strobe(monkeypatch, capsys):
+    widths = []
+
+    def decide(self, differential_mv, preset=0, **options):
+        widths.append(options.get("strobe_ns"))
+        return differential_mv > 1.5
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    monkeypatch.setattr(latch_offset.Latch, "decide", decide)
+    monkeypatch.setattr(latch_offset.Latch, "decision_time", lambda self, mv: 1.0)
+    monkeypatch.setattr(latch_offset.Latch, "kick", lambda self: (3.0, 4.0))
+    monkeypatch.setattr(latch_offset.Latch, "read_errors", lambda self, mv: 0)
+    monkeypatch.setattr(latch_offset.Latch, "high_input_faults", lambda self: 0)
+    assert latch_offset.main() == 0
+    assert len(widths) == 24
+    assert set(widths) == {latch_offset.SEARCH_STROBE_WIDTH}
+    assert latch_offset.SEARCH_STROBE_WIDTH == 4.0
+    out = capsys.readouterr().out
+    found = float(re.search(r"vos_mv = (\S+)", out)[1])
+    assert found == pytest.approx(1.5, abs=0.1)

@@ -58,9 +58,9 @@ sequencer and routing rows from Icarus Verilog and the OpenROAD flow. All three 
 there. The column's own configuration, signoff/column.toml, passed whole in the same run
 (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and the
 wide-line spacing, and its planted layout fault). The drawn column is doc/column_layout.png.
-The two open items, which no sign-off row judges, are in signoff/pending: the latch offset
-bench at one corner crossing outside CI, and the program path's current against the kit's
-DC figures.
+The one open item, which no sign-off row judges, is in signoff/pending: the program path's
+current against the kit's DC figures. The corner crossings outside CI all passed in their
+run of 2026-12-25 (record Corner crossings).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
