@@ -46,14 +46,21 @@ def sweep_points(path):
     return points
 
 
-def circuit(side, ohms):
+# The bisection and the DC sweep step at 1e-4, which the threshold's percent shifts need
+# (Operating points of the margin read failing at the cold corners); a window read lies 30 %
+# or more from the threshold and steps at the 1e-3 of every other bench.
+THRESHOLD_RELTOL = "1e-4"
+WINDOW_RELTOL = "1e-3"
+
+
+def circuit(side, ohms, reltol=THRESHOLD_RELTOL):
     """One column on control column 0; the bench resistor sits between FSOURCE and the tested link's top."""
     control = ["a_0", "a_1", "a_2", "din", "pgm", "margin", "rwl", "strobe", "rwlt", "rwlc"]
     for name in CONTROLS + ("PT", "PC"):
         control += [f"{name.lower()}_0"] + [f"{name.lower()}_open{i}" for i in range(1, 8)]
     tested, other = ("ft", "fc") if side == "true" else ("fc", "ft")
     lines = [
-        ".options reltol=1e-4 trtol=7",
+        f".options reltol={reltol} trtol=7",
         f'.include "{os.environ["PDK_ROOT"]}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"',
         f'.include "{ROOT / "build/rtl/efuse_ctrl.spice"}"',
         "v_vdd vdd_source 0 {vdd}", "r_vdd vdd_source vdd 0.5",
@@ -96,10 +103,10 @@ def side_din(side):
     return 1 if side == "true" else 0
 
 
-def read_passes(side, ohms, tag):
+def read_passes(side, ohms, tag, reltol=THRESHOLD_RELTOL):
     """A fresh margin read: True where DOUT returns DIN, that is where the link reads as blown."""
     din = side_din(side)
-    body = circuit(side, ohms) + pin_sources(din, 1) + (
+    body = circuit(side, ohms, reltol) + pin_sources(din, 1) + (
         f".tran 0.2n {SAMPLE_AT + 0.2:g}n\n.save dout\n.control\nrun\nmeas tran dout_v find v(dout) at={SAMPLE_AT:g}n\n"
         "print dout_v\nrusage time\n.endc\n")
     level = ngspice_run.run(f"{tag}", body, wanted=["dout_v"])["dout_v"]
@@ -142,8 +149,8 @@ def window_errors():
     errors = 0
     for side in ("true", "complement"):
         low, high = WINDOW_OHMS
-        errors += read_passes(side, low, f"{side}_window_low") is not False
-        errors += read_passes(side, high, f"{side}_window_high") is not True
+        errors += read_passes(side, low, f"{side}_window_low", WINDOW_RELTOL) is not False
+        errors += read_passes(side, high, f"{side}_window_high", WINDOW_RELTOL) is not True
     return errors
 
 

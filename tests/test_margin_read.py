@@ -69,7 +69,7 @@ def test_shift_pct_refuses_a_threshold_that_is_not_positive(found, dc):
 
 def fake_reads(monkeypatch, thresholds, mid_rail=()):
     """read_passes of a column whose margin threshold on each side is thresholds[side]."""
-    def read(side, ohms, tag):
+    def read(side, ohms, tag, reltol=margin_read.THRESHOLD_RELTOL):
         if ohms in mid_rail:
             return None
         return ohms >= thresholds[side]
@@ -102,3 +102,15 @@ def test_run_mode_refuses_an_unknown_mode(monkeypatch):
     for arguments in (["dcx"], ["dc", "extra"], ["DC"]):
         with pytest.raises(SystemExit):
             margin_read.run_mode(arguments)
+
+
+def test_window_reads_step_at_the_project_reltol_and_the_bisection_tighter():
+    assert ".options reltol=1e-3 trtol=7" in margin_read.circuit("true", 2000.0, margin_read.WINDOW_RELTOL)
+    assert ".options reltol=1e-4 trtol=7" in margin_read.circuit("complement", 3000.0)
+
+
+def test_window_errors_reads_at_the_window_reltol(monkeypatch):
+    used = []
+    monkeypatch.setattr(margin_read, "read_passes", lambda side, ohms, tag, reltol=None: used.append(reltol) or ohms > 3000.0)
+    assert margin_read.window_errors() == 0
+    assert used == [margin_read.WINDOW_RELTOL] * 4

@@ -42,6 +42,9 @@ margin_read at reltol=1e-3, not 1e-4               tt and ss_cold unchanged, 4 m
                                                    shift moved from +0.92 % to -0.11 %
 margin_window reads at reltol=1e-3                 55.7 CPU-s a sample at ff_cold, about the   no
                                                    same as at 1e-4
+margin_window reads at reltol=1e-3, again, on     37 to 46 CPU-s a sample at ff_cold in       yes
+the extracted column (Margin-window samples over   place of 65 to 76, window_errors=0 in
+one CPU-minute)                                    every sample
 supply_order at trtol=7 with the 1 ns step guard   12 min 56 s against 12 min 49 s at          no
                                                    sf_cold, the guard sets the steps
 supply_order guard corners 4 ns apart              6 min 20 s, blown=0 and pd_max_v=0.1921     yes
