@@ -75,3 +75,15 @@ configurations ended SIGNOFF PASS. The ngspice logs of that run hold 197 CPU-min
 analysis in 151 runs (record Bench CPU time, renewed from that run), against 289 CPU-min
 before the kept changes. The time is a record of each whole run, not a gate: the wall
 time of a run moves with the load of the machine, and nothing in CI is judged by seconds.
+
+The whole run of ff7ba7b (2026-12-25), with the latch offset searched at the margin read's
+4 ns strobe, took 30 min 31 s and ended SIGNOFF PASS for both configurations; its
+margin_window samples took up to 76 CPU-s (note: Margin-window samples over one
+CPU-minute). The whole run of 37b1b09, with the window reads at reltol=1e-3, took
+30 min 15 s (230 CPU-min of user time) and ended SIGNOFF PASS for both configurations, with
+204 CPU-min of analysis in 151 runs. The benches left unchanged since 03cfddb took 183
+CPU-min of analysis in it against 172 in the run of 03cfddb (blank_screen 14.7 against 12.2,
+ctrl_decode 1.8 against 1.3), and the tt deck of ctrl_decode run again alone on the idle
+machine took 21.3 s against 14.4 s in the run of 03cfddb. The runs kept all 8 cores busy
+until the last 2 minutes, so the wall time follows the sum of the runs. The 15 s over the
+30 minutes that CI aims at stand as the open row ci_time in signoff/pending.
