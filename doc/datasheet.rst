@@ -123,7 +123,7 @@ Electrical characteristics
 --------------------------
 
 Every row of the sign-off with its limit and its worst figure in the whole sign-off of
-.ci/run on a clean clone of 37b1b09 (2026-12-25), which ended SIGNOFF PASS. In the
+.ci/run on a clean clone of 8898975 (2026-12-25), which ended SIGNOFF PASS. In the
 status column, "on the schematic" says that some block of the bench was simulated from its
 schematic; the column was simulated from its extracted layout in every bench of the array,
 and the other blocks (level shifters, supply guard, reference leg and the control logic on

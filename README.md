@@ -48,8 +48,8 @@ link's drift over its life.
 
 ## Results
 
-The table is spec/table.md of the whole sign-off of .ci/run on a clean clone of 37b1b09
-(2026-12-25), which ended SIGNOFF PASS for both configurations in 30 min 15 s on 8 cores.
+The table is spec/table.md of the whole sign-off of .ci/run on a clean clone of 8898975
+(2026-12-25), which ended SIGNOFF PASS for both configurations in 28 min 58 s on 8 cores.
 The column (fuse_pair, bl_load and sense_latch) was simulated from its extracted layout,
 every other block from its schematic; "on the schematic" in the status column says only that
 some blocks of the bench were schematic. The model rows come from the model, which takes
@@ -58,9 +58,8 @@ sequencer and routing rows from Icarus Verilog and the OpenROAD flow. All three 
 there. The column's own configuration, signoff/column.toml, passed whole in the same run
 (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and the
 wide-line spacing, and its planted layout fault). The drawn column is doc/column_layout.png.
-The two open items, which no sign-off row judges, are in signoff/pending: the program path's
-current against the kit's DC figures, and the time of that run, 15 s over the 30 minutes that
-CI aims at. The corner crossings outside CI all passed in their
+The one open item, which no sign-off row judges, is in signoff/pending: the program path's
+current against the kit's DC figures. The corner crossings outside CI all passed in their
 run of 2026-12-25 (record Corner crossings).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
