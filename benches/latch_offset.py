@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ngspice_run import SimulationFailed, parse, run  # noqa: E402
+from timeline import MARGIN_STROBE_WIDTH, STROBE_WIDTH  # noqa: E402
 
 COMMON_MV = 60.0
 MARGIN_COMMON_MV = 120.0
@@ -22,11 +23,10 @@ EDGE_NS = 0.15
 PRESET_AT = 0.3
 PRESET_WIDTH = 1.0
 STROBE_AT = 2.0
-STROBE_WIDTH = 2.0
 # the offset search strobes for the margin read's minimum STROBE high time: offset sets the
 # margin threshold, and on the extracted column at ss_cold the latch needs more than the
 # normal read's 2 ns to decide an input of a few mV (note: Offset search stopped at ss_cold)
-SEARCH_STROBE_WIDTH = 4.0
+SEARCH_STROBE_WIDTH = MARGIN_STROBE_WIDTH
 PRESET_SAMPLE = 1.9
 HOLD_SAMPLE = 4.6
 LATE_SAMPLE = 5.4

@@ -1,7 +1,6 @@
 """Parameters of the read model from block runs at the corner signoff sets, the model's figures, and the
 transistor margin threshold of one column to hold the model to."""
 
-import contextlib
 import math
 import os
 import re
@@ -341,49 +340,31 @@ def settled_decision(values, vdd):
     return bool(found["dout_late"])
 
 
-@contextlib.contextmanager
-def strobe_width(width_ns):
-    """latch_offset's deck with SAE held for width_ns, its samples keeping their distance from SAE's fall.
-
-    A margin read holds STROBE for 4 ns, and at ss_cold the latch needs more than the 2 ns of
-    the normal read's strobe to resolve a few mV, so margin-read offsets are taken with the
-    margin read's width.
-    """
-    names = ("STROBE_WIDTH", "HOLD_SAMPLE", "LATE_SAMPLE", "STOP")
-    saved = {name: getattr(latch_offset, name) for name in names}
-    extra = width_ns - saved["STROBE_WIDTH"]
-    try:
-        for name in names:
-            setattr(latch_offset, name, saved[name] + extra)
-        yield
-    finally:
-        for name, value in saved.items():
-            setattr(latch_offset, name, value)
-
-
 class Latch:
     def __init__(self, vdd, netlist):
         self.vdd = vdd
         self.netlist = netlist
         self.runs = 0
 
-    def decide(self, differential_mv, common_mv, sources, extra=""):
-        body = latch_offset.deck(differential_mv, common_mv=common_mv, sources=sources, vdd=self.vdd)
+    def decide(self, differential_mv, common_mv, sources, extra="", strobe_ns=None):
+        body = latch_offset.deck(differential_mv, common_mv=common_mv, sources=sources, vdd=self.vdd,
+                                 strobe_ns=strobe_ns)
         if extra:
             body = use_cell(body, "column_shifted") + extra
         self.runs += 1
         values = ngspice_run.run("model_latch_step", body)
         return settled_decision(values, self.vdd)
 
-    def offset_mv(self, common_mv, sources, extra="", around_mv=0.0, span_mv=OFFSET_SPAN_MV):
-        found = latch_offset.bisect(lambda mv: self.decide(around_mv + mv, common_mv, sources, extra),
+    def offset_mv(self, common_mv, sources, extra="", around_mv=0.0, span_mv=OFFSET_SPAN_MV, strobe_ns=None):
+        found = latch_offset.bisect(lambda mv: self.decide(around_mv + mv, common_mv, sources, extra, strobe_ns),
                                     span_mv=span_mv, resolution_mv=OFFSET_RESOLUTION_MV)
         return around_mv + found
 
-    def sensitivity(self, device, common_mv, sources, base_mv):
+    def sensitivity(self, device, common_mv, sources, base_mv, strobe_ns=None):
         """Input offset per volt of threshold shift of one device of a pair."""
         extra = shifted_column(self.netlist, device, GATE_SHIFT_V)
-        shifted = self.offset_mv(common_mv, sources, extra, around_mv=base_mv, span_mv=SHIFT_SPAN_MV)
+        shifted = self.offset_mv(common_mv, sources, extra, around_mv=base_mv, span_mv=SHIFT_SPAN_MV,
+                                 strobe_ns=strobe_ns)
         return (shifted - base_mv) / 1000 / GATE_SHIFT_V
 
     def integration_window(self, common_mv, sources):
@@ -473,10 +454,13 @@ def full():
     latch = Latch(vdd, netlist)
     margin_common = 1000 * (base["bl"] + base["blb"]) / 2
     margin_impedances = margin_sources(base)
-    with strobe_width(timeline.MARGIN_STROBE_WIDTH):
-        vos_margin = latch.offset_mv(margin_common, margin_impedances)
-        sensitivities = {device: latch.sensitivity(device, margin_common, margin_impedances, vos_margin)
-                         for device in LATCH_DEVICES}
+    # A margin read holds STROBE for 4 ns, and at ss_cold the latch needs more than the 2 ns of
+    # the normal read's strobe to resolve a few mV, so margin-read offsets are taken with the
+    # margin read's width.
+    strobe = timeline.MARGIN_STROBE_WIDTH
+    vos_margin = latch.offset_mv(margin_common, margin_impedances, strobe_ns=strobe)
+    sensitivities = {device: latch.sensitivity(device, margin_common, margin_impedances, vos_margin, strobe_ns=strobe)
+                     for device in LATCH_DEVICES}
     offset_sigma = fusemodel.pair_offset_sigma(
         [(1.0, sigmas["input_pair"])] + [(sensitivities[device], sigmas[device]) for device in LATCH_DEVICES])
 

@@ -315,14 +315,27 @@ def test_a_missing_sample_fails():
         bench.settled_decision({"dout_preset": 0.0, "dout_held": 1.2}, VDD)
 
 
-def test_the_margin_strobe_widens_the_latch_deck_and_is_undone():
+def test_the_margin_strobe_widens_the_latch_deck_and_leaves_the_normal_deck(monkeypatch):
     import latch_offset
     normal = latch_offset.deck(0.0)
-    with bench.strobe_width(4.0):
-        assert latch_offset.HOLD_SAMPLE == pytest.approx(6.6) and latch_offset.STOP == pytest.approx(7.5)
-        margin = latch_offset.deck(0.0)
+    bodies = []
+    monkeypatch.setattr(bench.ngspice_run, "run", lambda name, body: bodies.append(body) or {})
+    monkeypatch.setattr(bench, "settled_decision", lambda values, vdd: False)
+    latch = bench.Latch(1.2, "")
+    latch.decide(0.0, latch_offset.COMMON_MV, latch_offset.NORMAL_SOURCE, strobe_ns=4.0)
+    margin = bodies[-1]
     assert "tran 20p 7.5n" in margin and "4.0n {vdd} 4.150n 0" not in margin and "6.0n {vdd} 6.150n 0" in margin
+    assert "meas tran dout_held find v(dout) at=6.6n" in margin
+    latch.decide(0.0, latch_offset.COMMON_MV, latch_offset.NORMAL_SOURCE)
+    assert bodies[-1] == normal
     assert latch_offset.deck(0.0) == normal
-    with pytest.raises(RuntimeError), bench.strobe_width(4.0):
-        raise RuntimeError("run failed")
     assert latch_offset.STROBE_WIDTH == 2.0
+
+
+def test_the_offset_search_passes_its_strobe_to_every_step(monkeypatch):
+    widths = []
+    monkeypatch.setattr(bench.Latch, "decide",
+                        lambda self, mv, common, sources, extra="", strobe_ns=None: widths.append(strobe_ns) or mv > 1.0)
+    found = bench.Latch(1.2, "").offset_mv(60.0, (1000.0, 1000.0), strobe_ns=4.0)
+    assert found == pytest.approx(1.0, abs=0.2)
+    assert widths and set(widths) == {4.0}
