@@ -173,7 +173,8 @@ review of the corners, layout, model and sequencer work, found the cases below.
        of 46 minutes, the blank screen became a bench run once a corner, the supply-order
        cases run side by side, and the latch offset search takes 20 ps steps (note: Whole
        sign-off over its 30 minutes). The next whole run on a clean clone took 28 min 43 s;
-       of 37b1b09, 30 min 15 s, and of 8898975, with the same benches, 28 min 58 s.
+       of 37b1b09, 30 min 15 s, of 8898975 28 min 58 s and of 40a7d76 31 min 29 s, with the
+       same benches; the row ci_time stays open in signoff/pending.
      - The record Bench CPU time, renewed from the last whole run, and the time of each
        whole run in the note Whole sign-off over its 30 minutes.
    * - With only the three leaves listed, nothing ran DRC or LVS on the column's wiring and

@@ -89,5 +89,10 @@ until the last 2 minutes, so the wall time follows the sum of the runs. The next
 8898975, which changed only the records and signoff/pending, took 28 min 58 s (220 CPU-min
 of user time, 195 CPU-min of analysis) and ended SIGNOFF PASS for both configurations. The
 same benches thus took 28 min 58 s and 30 min 15 s in two runs on the same day: the 30
-minutes that CI aims at are met with about a minute to spare, and a whole run can reach them
-when the machine runs slow.
+minutes that CI aims at were met with about a minute to spare in one run and missed by 15 s
+in the other. The whole run of 40a7d76, whose model bench takes its margin strobe through
+the latch deck's own parameter (its decks and tt figures unchanged), took 31 min 29 s (213
+CPU-min of analysis) and ended SIGNOFF PASS for both configurations. Three runs of the same
+benches thus took 28 min 58 s to 31 min 29 s, and 195 to 213 CPU-min of analysis: the
+machine's speed decides whether a run meets the 30 minutes, and the row ci_time stays open in
+signoff/pending with the last run's figure.

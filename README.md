@@ -58,8 +58,9 @@ sequencer and routing rows from Icarus Verilog and the OpenROAD flow. All three 
 there. The column's own configuration, signoff/column.toml, passed whole in the same run
 (DRC, LVS, extraction, its DC margin threshold at tt, ss_hot and ff_cold, LU.b and the
 wide-line spacing, and its planted layout fault). The drawn column is doc/column_layout.png.
-The one open item, which no sign-off row judges, is in signoff/pending: the program path's
-current against the kit's DC figures. The corner crossings outside CI all passed in their
+The two open items, which no sign-off row judges, are in signoff/pending: the program path's
+current against the kit's DC figures, and the time of a whole run, which took 28 min 58 s to
+31 min 29 s with the same benches on the same day against the 30 minutes that CI aims at. The corner crossings outside CI all passed in their
 run of 2026-12-25 (record Corner crossings).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
