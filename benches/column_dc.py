@@ -10,7 +10,7 @@ import ngspice_run  # noqa: E402
 from margin_read import sweep_points, zero_crossing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-PORTS = "ft fc pd pdb rwlt rwlc sbt sbc wbt wbc pch reft refc sae pre pval nref dout vdd 0 bl blb"
+PORTS = "ft fc pd pdb rwlt rwlc sbt sbc wbt wbc pch reft refc sae pre pval nref dout vdd 0 bl blb 0"
 
 # control levels of a margin read held static, as efuse_ctrl drives them (load switches active low)
 LEVELS = {

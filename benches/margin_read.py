@@ -69,7 +69,7 @@ def circuit(side, ohms, reltol=THRESHOLD_RELTOL):
         "xctrl vdd 0 " + " ".join(control) + " efuse_ctrl",
         "xguard novdd fsource vdd 0 supply_guard",
         "xref nref fsource 0 ref_leg",
-        "xcol ft fc pd pdb rwlt rwlc " + " ".join(f"{name.lower()}_0" for name in CONTROLS) + " nref dout vdd 0 bl blb column",
+        "xcol ft fc pd pdb rwlt rwlc " + " ".join(f"{name.lower()}_0" for name in CONTROLS) + " nref dout vdd 0 bl blb 0 column",
         "xshift_t pt_0 novdd pd fsource vdd 0 level_shifter",
         "xshift_c pc_0 novdd pdb fsource vdd 0 level_shifter",
         "x_load load dout vdd 0 sg13g2_inv_1",

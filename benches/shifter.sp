@@ -13,7 +13,7 @@ xst int novdd pd fst vdd 0 level_shifter
 xsc inc novdd pdb fsc vdd 0 level_shifter
 vft fs ft 0
 vfc fs fc 0
-xf ft fc pd pdb 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 dout vdd 0 0 0 column
+xf ft fc pd pdb 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 0 dout vdd 0 0 0 0 column
 * clamp gates of the fourteen shifters left out
 xcn novdd 0 cparasitic C=100f
 .ends

@@ -96,7 +96,7 @@ def test_deck_puts_the_differential_on_inp():
     body = latch_offset.deck(4.0, common_mv=60.0)
     assert "vbl blsrc 0 0.062000" in body
     assert "vblb blbsrc 0 0.058000" in body
-    assert "xdut 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 sae pre pval 0 dout vdd 0 inp inn column" in body
+    assert "xdut 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 sae pre pval 0 dout vdd 0 inp inn 0 column" in body
 
 
 def test_deck_source_impedances_follow_their_sides():

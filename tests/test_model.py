@@ -272,7 +272,7 @@ def test_a_column_without_the_device_fails():
 
 
 def test_gate_drive_shift_and_meter():
-    circuit = "xref nref fsource 0 ref_leg\nxcol ft fc pd pdb rwlt rwlc sbt_0 refc_0 nref dout vdd 0 bl blb column\n"
+    circuit = "xref nref fsource 0 ref_leg\nxcol ft fc pd pdb rwlt rwlc sbt_0 refc_0 nref dout vdd 0 bl blb 0 column\n"
     shifted = bench.shift_port(circuit, "rwlt", 0.01)
     assert "xcol ft fc pd pdb rwlt_shifted rwlc" in shifted
     assert "v_shift_rwlt rwlt_shifted rwlt 0.01" in shifted

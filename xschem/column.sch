@@ -5,15 +5,16 @@ V {}
 S {}
 E {}
 C {fuse_pair.sym} 0 0 0 0 {name=xpair}
-C {lab_pin.sym} 150 -40 0 0 {name=l1 lab=BL}
-C {lab_pin.sym} 150 -20 0 0 {name=l2 lab=BLB}
-C {lab_pin.sym} -150 -40 0 0 {name=l3 lab=RWLT}
-C {lab_pin.sym} -150 -20 0 0 {name=l4 lab=RWLC}
-C {lab_pin.sym} -150 0 0 0 {name=l5 lab=PD}
-C {lab_pin.sym} -150 20 0 0 {name=l6 lab=PDB}
-C {lab_pin.sym} 150 0 0 0 {name=l7 lab=FT}
-C {lab_pin.sym} 150 20 0 0 {name=l8 lab=FC}
-C {lab_pin.sym} 150 40 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 150 -50 0 0 {name=l1 lab=BL}
+C {lab_pin.sym} 150 -30 0 0 {name=l2 lab=BLB}
+C {lab_pin.sym} -150 -50 0 0 {name=l3 lab=RWLT}
+C {lab_pin.sym} -150 -30 0 0 {name=l4 lab=RWLC}
+C {lab_pin.sym} -150 -10 0 0 {name=l5 lab=PD}
+C {lab_pin.sym} -150 10 0 0 {name=l6 lab=PDB}
+C {lab_pin.sym} 150 -10 0 0 {name=l7 lab=FT}
+C {lab_pin.sym} 150 10 0 0 {name=l8 lab=FC}
+C {lab_pin.sym} 150 30 0 0 {name=l9 lab=VSS}
+C {lab_pin.sym} 150 50 0 0 {name=l30 lab=PS}
 C {bl_load.sym} 0 -400 0 0 {name=xload}
 C {lab_pin.sym} 150 -460 0 0 {name=l10 lab=BL}
 C {lab_pin.sym} 150 -440 0 0 {name=l11 lab=BLB}
@@ -58,3 +59,4 @@ C {iopin.sym} -700 -160 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -700 -130 0 0 {name=p20 lab=VSS}
 C {iopin.sym} -700 -100 0 0 {name=p21 lab=BL}
 C {iopin.sym} -700 -70 0 0 {name=p22 lab=BLB}
+C {iopin.sym} -700 -40 0 0 {name=p23 lab=PS}
