@@ -2,7 +2,7 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 export PDK := ihp-sg13g2
 
-LEAVES := fuse_pair bl_load sense_latch level_shifter supply_guard ref_leg
+LEAVES := fuse_pair bl_load sense_latch level_shifter supply_guard ref_leg program_limiter
 BLOCKS := $(LEAVES) column
 
 XSCHEM := xschem -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
