@@ -20,7 +20,7 @@ module efuse_array_model (
     localparam real RWL_AFTER_STROBE    = 1.0;
     localparam real READ_GAP            = 6.0;
     localparam real PIN_SETUP           = 1.0;
-    localparam real PGM_MINIMUM         = 100.0;
+    localparam real LIMITER_START       = 2000.0;
     localparam real FSOURCE_PROGRAM     = 3.0;
     localparam real FSOURCE_READ        = 0.05;
     localparam real DECISION_DELAY      = 1.0;
@@ -29,6 +29,7 @@ module efuse_array_model (
 
     // set by the testbench
     real clock_ns = 10.0;
+    real pgm_minimum_ns = 200000.0;
     real rise_ns = 200.0;
     real fall_ns = 300.0;
     real fsource_top = 3.3;
@@ -45,13 +46,14 @@ module efuse_array_model (
     int requests;
     int violations;
     int fsource_reads;
+    real pgm_shortest, pgm_longest, wait_shortest;
 
     real fsource;
     real now;
-    real pins_changed, rwl_rise, rwl_fall, strobe_rise, strobe_fall, pgm_rise, pgm_fall;
+    real pins_changed, rwl_rise, rwl_fall, strobe_rise, strobe_fall, pgm_rise, pgm_fall, level_reached;
     logic reading, strobing, strobed, window, live, read_margin, read_din;
     logic [2:0] read_column;
-    logic programming, supply_held, program_din, read_seen, pgm_seen;
+    logic programming, supply_held, program_din, read_seen, pgm_seen, at_level;
     logic [2:0] program_column;
 
     task automatic violation(input string what);
@@ -77,6 +79,9 @@ module efuse_array_model (
         requests = 0;
         violations = 0;
         fsource_reads = 0;
+        pgm_shortest = -1.0;
+        pgm_longest = -1.0;
+        wait_shortest = -1.0;
     endtask
 
     initial begin
@@ -93,6 +98,7 @@ module efuse_array_model (
         supply_held = 1'b0;
         read_seen = 1'b0;
         pgm_seen = 1'b0;
+        at_level = 1'b0;
         pins_changed = 0.0;
     end
 
@@ -110,10 +116,23 @@ module efuse_array_model (
                 fsource = fsource - fsource_top * STEP / fall_ns;
                 if (fsource < 0.0) fsource = 0.0;
             end
+            if (fsource >= FSOURCE_PROGRAM && !at_level) begin
+                at_level = 1'b1;
+                level_reached = $realtime;
+            end else if (fsource < FSOURCE_PROGRAM) begin
+                at_level = 1'b0;
+            end
             if (fsource >= FSOURCE_PROGRAM) FS_ACK = 1'b1;
             else if (fsource <= FSOURCE_READ) FS_ACK = 1'b0;
             if (ack_early && FS_REQ !== 1'b1) FS_ACK = 1'b0;
             if (programming && fsource < FSOURCE_PROGRAM) supply_held = 1'b0;
+
+            // Nothing moves while FSOURCE rests at either end, so the ramp sleeps until FS_REQ
+            // changes and then picks up its grid a quarter step off the clock edges again.
+            if (FS_REQ === 1'b1 ? fsource == fsource_top : fsource == 0.0) begin
+                @(FS_REQ);
+                #(STEP / 2);
+            end
         end
     end
 
@@ -242,7 +261,13 @@ module efuse_array_model (
             if (RWL !== 1'b0) violation("PGM with RWL high");
             if (now - pins_changed < clock_ns - SLACK)
                 violation($sformatf("A, DIN or MARGIN changed %0.2f ns before PGM", now - pins_changed));
-            if (!supply_held) violation($sformatf("PGM with FSOURCE at %0.3f V", fsource));
+            if (!supply_held) begin
+                violation($sformatf("PGM with FSOURCE at %0.3f V", fsource));
+            end else begin
+                if (wait_shortest < 0.0 || now - level_reached < wait_shortest) wait_shortest = now - level_reached;
+                if (now - level_reached < LIMITER_START - SLACK)
+                    violation($sformatf("PGM %0.2f ns after FSOURCE reached its program level", now - level_reached));
+            end
             if (DIN) pulses_true[A]++;
             else pulses_comp[A]++;
         end
@@ -254,7 +279,9 @@ module efuse_array_model (
             programming = 1'b0;
             pgm_seen = 1'b1;
             pgm_fall = now;
-            if (now - pgm_rise < PGM_MINIMUM - SLACK)
+            if (pgm_shortest < 0.0 || now - pgm_rise < pgm_shortest) pgm_shortest = now - pgm_rise;
+            if (now - pgm_rise > pgm_longest) pgm_longest = now - pgm_rise;
+            if (now - pgm_rise < pgm_minimum_ns - SLACK)
                 violation($sformatf("PGM pulse of %0.2f ns", now - pgm_rise));
             else if (supply_held)
                 blow(program_column, program_din);

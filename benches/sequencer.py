@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/fuse_sequencer.sv", "benches/efuse_array_model.sv", "benches/sequencer_tb.sv")
 TOP = "sequencer_tb"
-FIGURES = ("failures", "stuck_missed", "reset_unknowns")
+FIGURES = ("failures", "stuck_missed", "reset_unknowns", "pgm_high_ns", "limiter_wait_ns")
 FINISHED = re.compile(r"\$finish called at ")
 
 

@@ -1,5 +1,6 @@
 module fuse_sequencer #(
-    parameter int PGM_CYCLES                 = 10,
+    parameter int PGM_CYCLES                 = 20000,
+    parameter int LIMITER_START_CYCLES       = 200,
     parameter int SETTLE_CYCLES              = 10,
     parameter int STROBE_DELAY_CYCLES        = 1,
     parameter int MARGIN_STROBE_DELAY_CYCLES = 4,
@@ -34,15 +35,23 @@ module fuse_sequencer #(
     localparam logic [1:0] FAIL_READBACK = 2'd3;
 
     // counter
-    localparam int LONGEST_0 = PGM_CYCLES > SETTLE_CYCLES ? PGM_CYCLES : SETTLE_CYCLES;
-    localparam int LONGEST_1 = LONGEST_0 > MARGIN_STROBE_DELAY_CYCLES ? LONGEST_0 : MARGIN_STROBE_DELAY_CYCLES;
-    localparam int LONGEST_2 = LONGEST_1 > STROBE_DELAY_CYCLES ? LONGEST_1 : STROBE_DELAY_CYCLES;
-    localparam int LONGEST_3 = LONGEST_2 > MARGIN_STROBE_CYCLES ? LONGEST_2 : MARGIN_STROBE_CYCLES;
-    localparam int LONGEST_4 = LONGEST_3 > STROBE_CYCLES ? LONGEST_3 : STROBE_CYCLES;
-    localparam int LONGEST   = LONGEST_4 > RWL_HOLD_CYCLES ? LONGEST_4 : RWL_HOLD_CYCLES;
+    function automatic int longer(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
+
+    localparam int READ_LONGEST = longer(longer(STROBE_DELAY_CYCLES, MARGIN_STROBE_DELAY_CYCLES),
+                                         longer(longer(STROBE_CYCLES, MARGIN_STROBE_CYCLES), RWL_HOLD_CYCLES));
+    localparam int LONGEST = longer(longer(PGM_CYCLES, LIMITER_START_CYCLES), longer(SETTLE_CYCLES, READ_LONGEST));
     localparam int COUNT_BITS = LONGEST > 1 ? $clog2(LONGEST) : 1;
 
+    // A count of 0 would load all ones and give the longest pulse instead of the shortest.
+    if (PGM_CYCLES < 1 || LIMITER_START_CYCLES < 1 || SETTLE_CYCLES < 1 || STROBE_DELAY_CYCLES < 1 ||
+        MARGIN_STROBE_DELAY_CYCLES < 1 || STROBE_CYCLES < 1 || MARGIN_STROBE_CYCLES < 1 || RWL_HOLD_CYCLES < 1) begin : counts
+        $error("fuse_sequencer: every cycle count must be at least 1");
+    end
+
     localparam logic [COUNT_BITS-1:0] PGM_LOAD           = COUNT_BITS'(PGM_CYCLES - 1);
+    localparam logic [COUNT_BITS-1:0] LIMITER_LOAD       = COUNT_BITS'(LIMITER_START_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] SETTLE_LOAD        = COUNT_BITS'(SETTLE_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] STROBE_DELAY_LOAD  = COUNT_BITS'(STROBE_DELAY_CYCLES - 1);
     localparam logic [COUNT_BITS-1:0] MARGIN_DELAY_LOAD  = COUNT_BITS'(MARGIN_STROBE_DELAY_CYCLES - 1);
@@ -51,7 +60,7 @@ module fuse_sequencer #(
     localparam logic [COUNT_BITS-1:0] RWL_HOLD_LOAD      = COUNT_BITS'(RWL_HOLD_CYCLES - 1);
 
     typedef enum logic [3:0] {
-        IDLE, DRAIN, SETTLE, SETUP, ARMED, WORDLINE, STROBING, HOLD, LOAD, REQUEST, PROGRAM, RELEASE
+        IDLE, DRAIN, SETTLE, SETUP, ARMED, WORDLINE, STROBING, HOLD, LOAD, REQUEST, LIMITER, PROGRAM, RELEASE
     } state_t;
 
     typedef enum logic [1:0] {BLANK, VERIFY, OPPOSITE, FINAL} step_t;
@@ -295,6 +304,16 @@ module fuse_sequencer #(
 
                 REQUEST: begin
                     if (fs_ack) begin
+                        count <= LIMITER_LOAD;
+                        state <= LIMITER;
+                    end
+                end
+
+                // PGM waits for the current limiter, which starts once FSOURCE is at its program level
+                LIMITER: begin
+                    if (count != 0) begin
+                        count <= count - 1'b1;
+                    end else begin
                         PGM   <= 1'b1;
                         count <= PGM_LOAD;
                         state <= PROGRAM;
