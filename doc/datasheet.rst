@@ -89,6 +89,7 @@ STROBE high, minimum                           2 ns        4 ns
 STROBE fall to RWL fall, minimum               1 ns        1 ns
 RWL fall to the next RWL rise, minimum         6 ns        6 ns
 RWL rise to DOUT valid, with STROBE at 6 ns    10 ns max   not stated
+RWL high, maximum                              no limit    no limit
 =============================================  ==========  ==========
 
 A normal read::
@@ -107,17 +108,36 @@ time. A margin read has the same shape with STROBE at least 30 ns after RWL and 
 because each bit line carries 640 fF against the latch's kick, and the tested bit line
 settles through the weak load.
 
+RWL may stay high for any length of time, because a read held high keeps every element of
+the drawn column's read path below half of its DC current figure in the SG13G2 Process
+Specification (sections 2.9 and 2.15, 11 years at 105 C). A leg carries at most 122 uA at
+ff_cold (whole sign-off run, column extracted) and 155.5 uA at fast, 1.32 V and 85 C
+(read_current rerun at 85 C with every block on its schematic). The least margin is at the
+read device's 0.3 um Metal1 drain finger (0.36 mA) and at single Via2 and Via3 cuts on the
+bit line (0.4 mA), and the 2 um rhigh loads carry 0.13 of their figure. The statement rests
+on these DC figures alone. The PDK gives no hot-carrier or read-disturb figure for the read
+devices or the links, so none is claimed, and the read devices see at most the 1.32 V core
+supply in a read. The rsil model's warning that Irb exceeds jmax, printed while a read
+deck's operating point is solved, compares with the R3 model's default jmax, which the PDK
+does not set.
+
 A program pulse::
 
     FSOURCE ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
     A, DIN  ==X=============================X========
     PGM     ________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________
+                |<->|<---- 200 us ----->|
+                at least 2 us
 
-PGM rises only with FSOURCE settled at its level and falls before FSOURCE falls. The
-program gate reaches FSOURCE less 0.1 V within 50 ns of PGM, and the link blows within
-20 ns at the program current (at least 20 mA at slow, 3.0 V FSOURCE and 85 C, and at most
-110 mA at fast, 3.6 V and -40 C, which the FSOURCE straps carry). The sequencer holds PGM for
-at least 100 ns.
+PGM rises at least 2 us after FSOURCE has reached its program level, so that the program
+current limiter has started, and falls before FSOURCE falls. A program pulse lasts 200 us,
+the program time of the reference paper (Design and Measurement of an 8-bit eFuse OTP Memory
+for PMIC, section Circuit Design), whose unit is illegible in the available text and is read
+as microseconds. The program gate reaches FSOURCE less 0.1 V within 50 ns of PGM, and the
+program current is at least 20 mA at slow, 3.0 V FSOURCE and 85 C, and at most 110 mA at
+fast, 3.6 V and -40 C, which the FSOURCE straps carry. The fuse model of the project's
+benches blows a link once it has carried more than 10 mA for about 20 ns, only to keep the
+simulations short, and gives no program time for a real link.
 
 Electrical characteristics
 --------------------------
@@ -164,11 +184,11 @@ Blank screen
   its DIN. A bit that passes either margin read has a blown link and is rejected.
 
 Program and verify
-  For each bit, FSOURCE is raised and settled, PGM is pulsed with A and DIN = the bit's
-  value, PGM falls, and FSOURCE is released to VSS. The bit is then verified by the margin
-  read with the same A and DIN, which must return DIN, and the opposite link of the pair is
-  margin-read, which must still read intact. A pair with both links blown would otherwise
-  read back as 0 and pass its verify.
+  For each bit, FSOURCE is raised to its program level, PGM is raised at least 2 us later
+  with A and DIN = the bit's value and held for 200 us, PGM falls, and FSOURCE is released
+  to VSS. The bit is then verified by the margin read with the same A and DIN, which must
+  return DIN, and the opposite link of the pair is margin-read, which must still read
+  intact. A pair with both links blown would otherwise read back as 0 and pass its verify.
 
 Retry and fail
   A bit that fails its verify is programmed once more and verified again. A bit that fails
@@ -186,8 +206,9 @@ Sequencer
 ---------
 
 fuse_sequencer runs the procedure above from a START pulse on a clock of 10 to 100 MHz, and
-every pulse that it gives the array is a count of clock cycles. At 100 MHz a normal read
-strobes 10 ns after RWL, a margin read 40 ns after RWL for 10 ns, and PGM is 100 ns long.
+every pulse that it gives the array is a count of clock cycles. At 100 MHz, the clock for
+which its counts are set, a normal read strobes 10 ns after RWL, a margin read 40 ns after
+RWL for 10 ns, and PGM rises 2.02 us after FS_ACK and lasts 200 us.
 It raises FS_REQ for the tester's FSOURCE supply and reads only after FS_ACK reports
 FSOURCE below 50 mV and a settling count has passed.
 
@@ -197,8 +218,9 @@ tester step            what the sequencer does
 supplies               holds FS_REQ low from reset, so FSOURCE is requested only in
                        a run, after RSTN was released with VDD valid
 blank screen           both margin reads of every bit, FAIL_CODE 0 on a blown link
-program                FS_REQ, then PGM for PGM_CYCLES with A = i and DIN = DATA[i];
-                       PGM falls a cycle before FS_REQ
+program                FS_REQ, then after FS_ACK and LIMITER_START_CYCLES, PGM for
+                       PGM_CYCLES with A = i and DIN = DATA[i]; PGM falls a cycle
+                       before FS_REQ
 verify                 margin read with the same A and DIN after FS_ACK falls and the
                        settling count, then the margin read of the other link
 retry and fail         one more pulse and verify, then FAIL_CODE 1; FAIL_CODE 2 where
