@@ -4,18 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {sense, about 3.7 ohm: 119 mV at 32 mA;\nrppd tracks the reference resistors\nand drifts 170 ppm/K} -60 -110 0 0 0.15 0.15 {}
+T {sense, about 3.7 ohm: 119 mV at 32 mA;
+rppd tracks the reference resistors
+and drifts 170 ppm/K} -60 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS w=103e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=PS}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
-T {fsource divider, about 1 Mohm:\nat most 4 uA at 3.6 V, none at VSS} 340 -110 0 0 0.15 0.15 {}
+T {fsource divider, about 1 Mohm:
+at most 4 uA at 3.6 V, none at VSS} 340 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=RD1 w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=FSOURCE}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=FD}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=RD2 w=0.5e-6 l=180e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=FD}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=VSS}
-T {turns on once FSOURCE passes\nabout twice its threshold, 1.4 to 1.8 V} 1140 -110 0 0 0.15 0.15 {}
+T {turns on once FSOURCE passes
+about twice its threshold, 1.4 to 1.8 V} 1140 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MDET l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -23,7 +27,8 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l7 lab=DETB}
 C {lab_pin.sym} 1180 0 0 0 {name=l8 lab=FD}
 C {lab_pin.sym} 1220 30 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l10 lab=VSS}
-T {weak pull-up, about 1 uA;\ndraws nothing while FSOURCE is low} 1540 -110 0 0 0.15 0.15 {}
+T {weak pull-up, about 1 uA;
+draws nothing while FSOURCE is low} 1540 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MDP l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -59,7 +64,8 @@ C {lab_pin.sym} 820 270 0 0 {name=l27 lab=ENB}
 C {lab_pin.sym} 780 300 0 0 {name=l28 lab=EN}
 C {lab_pin.sym} 820 330 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 820 300 0 0 {name=l30 lab=VSS}
-T {reference switch: 0.3 kohm\nagainst 245 kohm, 0.1 % of VREF} 1140 190 0 0 0.15 0.15 {}
+T {reference switch: 0.3 kohm
+against 245 kohm, 0.1 % of VREF} 1140 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MREF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -67,7 +73,8 @@ C {lab_pin.sym} 1220 270 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 1180 300 0 0 {name=l32 lab=ENB}
 C {lab_pin.sym} 1220 330 0 0 {name=l33 lab=RTOP}
 C {lab_pin.sym} 1220 300 0 0 {name=l34 lab=VDD}
-T {ten equal units: VREF is VDD/10\nwhatever the rhigh corner} 1540 190 0 0 0.15 0.15 {}
+T {ten equal units: VREF is VDD/10
+whatever the rhigh corner} 1540 190 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1600 300 0 0 {name=RR1 w=1e-6 l=18e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l35 lab=RTOP}
 C {lab_pin.sym} 1600 330 0 0 {name=l36 lab=R1}
@@ -126,7 +133,9 @@ C {lab_pin.sym} 2020 870 0 0 {name=l65 lab=BTOP}
 C {lab_pin.sym} 1980 900 0 0 {name=l66 lab=NB}
 C {lab_pin.sym} 2020 930 0 0 {name=l67 lab=TAIL}
 C {lab_pin.sym} 2020 900 0 0 {name=l68 lab=BTOP}
-T {pmos pair for an input near VSS;\nmoderate inversion keeps 0.1 V\nof linear range for the turn-on step} -60 1090 0 0 0.15 0.15 {}
+T {pmos pair for an input near VSS;
+moderate inversion keeps 0.1 V
+of linear range for the turn-on step} -60 1090 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MA l=1u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -174,7 +183,8 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l89 lab=X}
 C {lab_pin.sym} 1980 1200 0 0 {name=l90 lab=DB}
 C {lab_pin.sym} 2020 1230 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 2020 1200 0 0 {name=l92 lab=VSS}
-T {cascode: keeps X below 0.5 V\nwhile VPG swings to 3.6 V} -60 1390 0 0 0.15 0.15 {}
+T {cascode: keeps X below 0.5 V
+while VPG swings to 3.6 V} -60 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MCAS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 as=6.8p ad=3.4p ps=41.36u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -198,7 +208,8 @@ C {lab_pin.sym} 820 1470 0 0 {name=l101 lab=BUP}
 C {lab_pin.sym} 780 1500 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 820 1530 0 0 {name=l103 lab=XU}
 C {lab_pin.sym} 820 1500 0 0 {name=l104 lab=VSS}
-T {wide, so the mirror stays saturated\nwith 0.75 V across MUP at ss_hot} 1140 1390 0 0 0.15 0.15 {}
+T {wide, so the mirror stays saturated
+with 0.75 V across MUP at ss_hot} 1140 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MUD l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
 as=13.6p ad=10.2p ps=82.72u pd=62.04u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -214,7 +225,8 @@ C {lab_pin.sym} 1620 1470 0 0 {name=l109 lab=FSOURCE}
 C {lab_pin.sym} 1580 1500 0 0 {name=l110 lab=BUP}
 C {lab_pin.sym} 1620 1530 0 0 {name=l111 lab=VPG}
 C {lab_pin.sym} 1620 1500 0 0 {name=l112 lab=FSOURCE}
-T {compensation, about 1.4 pF: the loop's\ndominant pole, 67 degrees at ff_cold} 1940 1390 0 0 0.15 0.15 {}
+T {compensation, about 1.4 pF: the loop's
+dominant pole, 67 degrees at ff_cold} 1940 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=CL model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l113 lab=VPG}
 C {lab_pin.sym} 2000 1530 0 0 {name=l114 lab=VSS}
@@ -226,7 +238,8 @@ C {lab_pin.sym} 20 1770 0 0 {name=l115 lab=VPG}
 C {lab_pin.sym} -20 1800 0 0 {name=l116 lab=NOVDD}
 C {lab_pin.sym} 20 1830 0 0 {name=l117 lab=VSS}
 C {lab_pin.sym} 20 1800 0 0 {name=l118 lab=VSS}
-T {holds VPG at VSS while disabled,\nso no program gate can rise} 340 1690 0 0 0.15 0.15 {}
+T {holds VPG at VSS while disabled,
+so no program gate can rise} 340 1690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MCE l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
