@@ -102,6 +102,11 @@ C {lab_pin.sym} 920 -30 0 0 {name=l41 lab=OUT}
 C {lab_pin.sym} 880 0 0 0 {name=l42 lab=NOVDD}
 C {lab_pin.sym} 920 30 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l44 lab=VSS}
+T {bleeder, about 1 Mohm: OUT starts
+at VSS with no supply at all} 1180 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1200 -140 0 0 {name=RB w=0.5e-6 l=360e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -170 0 0 {name=l45 lab=OUT}
+C {lab_pin.sym} 1200 -110 0 0 {name=l46 lab=VSS}
 C {ipin.sym} -600 -400 0 0 {name=p1 lab=IN}
 C {ipin.sym} -600 -370 0 0 {name=p2 lab=NOVDD}
 C {opin.sym} -600 -340 0 0 {name=p3 lab=OUT}

@@ -247,6 +247,11 @@ C {lab_pin.sym} 420 1770 0 0 {name=l119 lab=VPG}
 C {lab_pin.sym} 380 1800 0 0 {name=l120 lab=ENB}
 C {lab_pin.sym} 420 1830 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 420 1800 0 0 {name=l122 lab=VSS}
+T {bleeder, about 2 Mohm: VPG starts
+at VSS with no supply at all} 2340 1390 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 2400 1500 0 0 {name=RBL w=0.5e-6 l=720e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1470 0 0 {name=l200 lab=VPG}
+C {lab_pin.sym} 2400 1530 0 0 {name=l201 lab=VSS}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=FSOURCE}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=VSS}

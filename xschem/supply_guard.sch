@@ -33,6 +33,12 @@ C {lab_pin.sym} 320 0 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=CW model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=NOVDD}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=VSS}
+T {about 0.86 pF against about 0.3 pF of clamp gates
+and wire: NOVDD follows a 10 ns FSOURCE edge at once,
+where the pull-up alone lags by about 45 ns} 840 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=CF model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -330 0 0 {name=l15 lab=FSOURCE}
+C {lab_pin.sym} 900 -270 0 0 {name=l16 lab=NOVDD}
 C {opin.sym} -600 -400 0 0 {name=p1 lab=NOVDD}
 C {iopin.sym} -600 -370 0 0 {name=p2 lab=FSOURCE}
 C {iopin.sym} -600 -340 0 0 {name=p3 lab=VDD}
