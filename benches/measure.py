@@ -272,7 +272,10 @@ def fsource_read(folder):
     print(f"stale_passes = {len(wrong)}")
 
 
-SHIFTERS = [f"{side}{column}" for column in range(8) for side in "tc"]
+# the rig's column: its two program gates, bench fuses and shifter latches
+GATES = ("pd", "pdb")
+FUSES = ("blown_t", "blown_c")
+SHIFTERS = ("t", "c")
 START_LEVEL = 0.15
 
 
@@ -287,17 +290,15 @@ def start_errors(table, state):
 
 
 def supply_order(folder):
-    gates = [f"pd_{column}" for column in range(8)] + [f"pdb_{column}" for column in range(8)]
-    fuses = [f"blown_{side}{column}" for side in "tc" for column in range(8)]
     state = int(environment_number("SIGNOFF_STATE"))
     table = load_table(folder / "waves.txt")
     starts = [vector(table, f"lat_{shifter}")[0] for shifter in SHIFTERS]
     print(f"start: lat - latb from {min(starts):.3f} to {max(starts):.3f} V")
     wrong = start_errors(table, state)
     if wrong:
-        raise MeasureError("; ".join(wrong[:4]) + f" ({len(wrong)} in all)")
-    print(f"blown = {sum(vector(table, fuse)[-1] > 0.5 for fuse in fuses)}")
-    print(f"pd_max_v = {max(max(abs(value) for value in vector(table, gate)) for gate in gates):.4f}")
+        raise MeasureError("; ".join(wrong))
+    print(f"blown = {sum(vector(table, fuse)[-1] > 0.5 for fuse in FUSES)}")
+    print(f"pd_max_v = {max(max(abs(value) for value in vector(table, gate)) for gate in GATES):.4f}")
 
 
 if __name__ == "__main__":

@@ -196,29 +196,70 @@ def program(fsource="fsource"):
     return line
 
 
-def fsource_read(level="fsource_hold"):
-    """Reads with FSOURCE left at level, each after a read that leaves the pass value in DOUT.
+# bench links of the rig's column: 1 where a side is intact, 0 where it is blown to 10 kohm
+LINKS = {"intact": (1, 1), "complement blown": (1, 0), "true blown": (0, 1)}
+LINK_EDGE = 0.5
+LINK_SETTLE = 2.0
 
-    Column 0 has intact links, column 2 a complement link of 10 kohm, column 3 a true link of 10 kohm.
-    """
-    line = Timeline()
+
+@dataclasses.dataclass
+class LinkTimeline(Timeline):
+    """A timeline that also sets the bench links of the one-column rig between reads."""
+
+    links: list = dataclasses.field(default_factory=lambda: [(0.0, "intact")])
+
+    def set_links(self, state):
+        """Change the links while RWL is low and FSOURCE at VSS, and wait for them before the next read."""
+        if state not in LINKS:
+            raise ValueError(f"no link state {state!r}")
+        if state != self.links[-1][1]:
+            self.links += [(self.now, self.links[-1][1]), (self.now + LINK_EDGE, state)]
+            self.now += LINK_SETTLE
+
+    def pwl(self):
+        """The pin sources, and v_intact_t and v_intact_c on nodes intact_t and intact_c."""
+        lines = [super().pwl()]
+        for index, side in enumerate("tc"):
+            values = " ".join(f"{time:.3f}n {LINKS[state][index]}" for time, state in self.links)
+            lines.append(f"v_intact_{side} intact_{side} 0 pwl({values})\n")
+        return "".join(lines)
+
+    def schedule(self):
+        return {**super().schedule(), "links": [list(point) for point in self.links]}
+
+
+# the array's cases on columns 0 (intact), 2 (complement blown) and 3 (true blown), each on the
+# rig's one column: its links, the read that leaves the pass value in DOUT (margin, DIN, strobe;
+# None where the stale value is the one of the case before), the read with FSOURCE left at
+# level (margin, DIN), and the values that read may return.
+FSOURCE_CASES = [
+    ("intact", (True, "0", True), (True, "1"), [0]),
+    ("intact", (True, "1", True), (True, "0"), [1]),
+    ("intact", None, (False, "0"), [0, 1]),
+    ("complement blown", (True, "0", False), (False, "0"), [0]),
+    ("true blown", None, (False, "0"), [0, 1]),
+    ("true blown", (False, "0", True), (True, "1"), [0, 1]),
+]
+
+
+def fsource_read(level="fsource_hold"):
+    """Reads of the rig's column with FSOURCE left at level, each after a read that leaves the pass value in DOUT."""
+    line = LinkTimeline()
     line.now = 2.0
-    cases = [
-        ((True, 0, "0", True), (True, 0, "1"), [0]),
-        ((True, 0, "1", True), (True, 0, "0"), [1]),
-        ((True, 2, "0", False), (False, 0, "0"), None),
-        ((False, 0, "0", True), (True, 3, "1"), [0, 1]),
-    ]
-    for (margin, column, din, strobe), (test_margin, test_column, test_din), allowed in cases:
-        line.read(margin, column, din, strobe=strobe)
+    for links, first, (test_margin, test_din), allowed in FSOURCE_CASES:
+        line.set_links(links)
+        if first is None:
+            line.now += READ_GAP
+        else:
+            margin, din, strobe = first
+            line.read(margin, 0, din, strobe=strobe)
         start = line.now
         line.fsource += [(start, "0"), (start + 2.0, level)]
         line.now = start + 3.0
-        if allowed is None:
-            expect = {2: ["any", [0]], 3: ["any", [0, 1]], 0: ["any", [0, 1]]}
-        else:
-            expect = {test_column: ["any", allowed]}
-        line.read(test_margin, test_column, test_din, expect=expect)
+        checked = len(line.checks)
+        line.read(test_margin, 0, test_din, expect={0: ["any", allowed]})
+        for check in line.checks[checked:]:
+            check.what = f"{links}: {check.what}"
         line.fsource += [(line.now, level), (line.now + 2.0, "0")]
         line.now += 3.0
     return line

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -198,27 +199,39 @@ def test_largest_leg_in_either_order(tmp_path, large):
     assert measure.largest_leg(table, [{"strobe": 10.0}], ["a", "b"]) == pytest.approx(140e-6, rel=1e-6)
 
 
-def supply_order_run(tmp_path, monkeypatch, state, start=0.3, gate=0.25, fuse=1.0):
-    names = (["time"] + [f"pd_{c}" for c in range(8)] + [f"pdb_{c}" for c in range(8)]
-             + [f"blown_{s}{c}" for s in "tc" for c in range(8)] + [f"lat_{name}" for name in measure.SHIFTERS])
-    rows = [[time * 1e-6] + [gate if name == "pdb_3" else 0.01 for name in names[1:17]]
-            + [fuse if (name == "blown_t5" and time == 2) else 0.0 for name in names[17:33]]
-            + [(start if state else -start) if time == 0 else 0.0 for name in names[33:]] for time in range(3)]
+def supply_order_run(tmp_path, monkeypatch, state, start=0.3, gates=(0.01, 0.25), fuse=1.0):
+    """Three time points of the rig's supply_order waves: blown_c ends blown at fuse, pd and pdb peak at gates."""
+    names = ["time", "pd", "pdb", "blown_t", "blown_c", "lat_t", "lat_c"]
+    rows = [[time * 1e-6, *(gates if time == 1 else (0.01, 0.01)), 0.0, fuse if time == 2 else 0.0,
+             *(((start if state else -start),) * 2 if time == 0 else (0.0, 0.0))] for time in range(3)]
     write(tmp_path / "waves.txt", names, rows)
     monkeypatch.setenv("SIGNOFF_STATE", str(state))
 
 
 @pytest.mark.parametrize("state", [0, 1])
-def test_supply_order_figures(tmp_path, monkeypatch, capsys, state):
-    supply_order_run(tmp_path, monkeypatch, state)
+@pytest.mark.parametrize("gates", [(0.01, 0.25), (0.25, 0.01), (-0.25, 0.1), (0.1, -0.25)])
+def test_supply_order_figures(tmp_path, monkeypatch, capsys, state, gates):
+    supply_order_run(tmp_path, monkeypatch, state, gates=gates)
     measure.supply_order(tmp_path)
     text = capsys.readouterr().out
     assert "blown = 1" in text and "pd_max_v = 0.2500" in text
-    supply_order_run(tmp_path, monkeypatch, state, gate=-0.4, fuse=0.0)
+    supply_order_run(tmp_path, monkeypatch, state, gates=(0.01, -0.4), fuse=0.0)
     measure.supply_order(tmp_path)
     text = capsys.readouterr().out
     assert "blown = 0" in text and "pd_max_v = 0.4000" in text
-    (tmp_path / "waves.txt").unlink()
+
+
+def test_supply_order_fails_on_missing_or_garbled_waves(tmp_path, monkeypatch):
+    supply_order_run(tmp_path, monkeypatch, 0)
+    path = tmp_path / "waves.txt"
+    text = path.read_text()
+    path.write_text(text.replace("blown_c", "blown_x"))
+    with pytest.raises(measure.MeasureError, match="blown_c"):
+        measure.supply_order(tmp_path)
+    path.write_text(text.replace("0.000000e+00", "nan?", 1))
+    with pytest.raises(measure.MeasureError):
+        measure.supply_order(tmp_path)
+    path.unlink()
     with pytest.raises(measure.MeasureError):
         measure.supply_order(tmp_path)
 
@@ -237,12 +250,59 @@ def test_supply_order_fails_a_wrong_start(tmp_path, monkeypatch, state, start):
         measure.supply_order(tmp_path)
 
 
-def test_start_errors_name_the_shifter(tmp_path):
-    names = ["time"] + [f"lat_{name}" for name in measure.SHIFTERS]
-    rows = [[0.0] + [0.3 if name != "c6" else -0.3 for name in measure.SHIFTERS], [1e-6] + [0.0] * 16]
+@pytest.mark.parametrize("wrong", ["t", "c"])
+def test_start_errors_name_the_shifter(tmp_path, wrong):
+    names = ["time", "lat_t", "lat_c"]
+    rows = [[0.0] + [-0.3 if shifter == wrong else 0.3 for shifter in "tc"], [1e-6, 0.0, 0.0]]
     table = measure.load_table(write(tmp_path / "waves.txt", names, rows))
-    assert [line.split()[1] for line in measure.start_errors(table, 1)] == ["c6"]
-    assert len(measure.start_errors(table, 0)) == 15
+    assert [line.split()[1] for line in measure.start_errors(table, 1)] == [wrong]
+    assert [line.split()[1] for line in measure.start_errors(table, 0)] == [other for other in "tc" if other != wrong]
+
+
+def fsource_read_run(tmp_path, monkeypatch, wrong=()):
+    """A DOUT that gives every check of the fsource_read schedule its first allowed value, except
+    the test reads of the cases numbered in wrong, which return the other value."""
+    schedule = timeline.fsource_read().schedule()
+    (tmp_path / "fsource_read_schedule.json").write_text(json.dumps(schedule))
+    monkeypatch.setattr(measure, "SCHEDULES", tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    levels = []
+    for index, check in enumerate(schedule["checks"]):
+        value = check["value"][1][0]
+        levels.append((check["time"], 1 - value if index // 2 in wrong else value))
+    end = schedule["end_ns"] + 2.0
+    times = [step * 0.1 for step in range(round(end * 10) + 1)]
+    rows = [[time * 1e-9, 1.2 * next(level for limit, level in levels + [(end + 1, 0)] if time <= limit + 1.0)]
+            for time in times]
+    write(tmp_path / "waves.txt", ["time", "dout_0"], rows)
+    return schedule
+
+
+def test_fsource_read_counts_stale_passes(tmp_path, monkeypatch, capsys):
+    fsource_read_run(tmp_path, monkeypatch)
+    measure.fsource_read(tmp_path)
+    assert capsys.readouterr().out.strip() == "stale_passes = 0"
+    schedule = fsource_read_run(tmp_path, monkeypatch, wrong=[0, 3])
+    measure.fsource_read(tmp_path)
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1] == "stale_passes = 4"
+    assert sum(line.startswith("miss: complement blown: normal read") for line in lines) == 2
+    assert sum(line.startswith("miss: intact: margin read") for line in lines) == 2
+    assert len(schedule["checks"]) == 12
+
+
+def test_fsource_read_fails_on_missing_or_garbled_waves(tmp_path, monkeypatch):
+    fsource_read_run(tmp_path, monkeypatch)
+    path = tmp_path / "waves.txt"
+    path.write_text(path.read_text().replace("dout_0", "dout_2"))
+    with pytest.raises(measure.MeasureError, match="dout_0"):
+        measure.fsource_read(tmp_path)
+    path.write_text("time dout_0\n0 0\n1e-9 high\n2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.fsource_read(tmp_path)
+    path.unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.fsource_read(tmp_path)
 
 
 def test_hold_checks_only_columns_already_read():
@@ -319,3 +379,59 @@ def test_supply_order_guard_follows_the_run(late, window):
 def test_step_guard_wants_equal_windows():
     with pytest.raises(ValueError):
         timeline.step_guard({0: (1.0, 1.4), 1: (2.0, 2.5)}, 1.0)
+
+
+def level_at(points, time):
+    """The level string of a PWL point list at time: the last point at or before it."""
+    return [level for start, level in points if start <= time][-1]
+
+
+def test_fsource_read_cases_on_one_column():
+    line = timeline.fsource_read()
+    schedule = line.schedule()
+    assert {check["column"] for check in schedule["checks"]} == {0}
+    seen = []
+    for check in schedule["checks"][::2]:
+        links = level_at(line.links, check["time"])
+        kind = "margin" if check["what"].split(": ")[1].startswith("margin") else "normal"
+        seen.append((links, kind, check["value"][1]))
+    assert seen == [("intact", "margin", [0]), ("intact", "margin", [1]), ("intact", "normal", [0, 1]),
+                    ("complement blown", "normal", [0]), ("true blown", "normal", [0, 1]),
+                    ("true blown", "margin", [0, 1])]
+
+
+def test_fsource_read_holds_fsource_through_each_test_read_only():
+    line = timeline.fsource_read()
+    tested = {float(check["what"].split(" read at ")[1].split(" ns")[0]) for check in line.schedule()["checks"]}
+    for read in line.reads:
+        expected = "fsource_hold" if read["rwl"] in tested else "0"
+        assert level_at(line.fsource, read["rwl"]) == expected, read
+
+
+def test_fsource_read_links_change_with_rwl_low_and_fsource_at_vss():
+    line = timeline.fsource_read()
+    edges = [time for time, _ in line.links[1:]]
+    assert len(edges) == 4
+    for time in edges:
+        assert level_at(line.levels["RWL"], time) == "0"
+        assert level_at(line.fsource, time) == "0"
+        assert not [read for read in line.reads if time < read["rwl"] < time + timeline.LINK_SETTLE]
+
+
+def test_fsource_read_link_sources_name_the_blown_side():
+    text = timeline.fsource_read().pwl()
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v_intact_")}
+    assert sorted(sources) == ["v_intact_c", "v_intact_t"]
+    for name, blown in (("v_intact_t", "true blown"), ("v_intact_c", "complement blown")):
+        words = sources[name][sources[name].index("(") + 1:-1].split()
+        points = [(float(time.rstrip("n")), int(level)) for time, level in zip(words[::2], words[1::2])]
+        line = timeline.fsource_read()
+        for check in line.schedule()["checks"]:
+            state = level_at(line.links, check["time"])
+            assert level_at(points, check["time"]) == (0 if state == blown else 1)
+
+
+def test_link_states_must_be_known():
+    line = timeline.LinkTimeline()
+    with pytest.raises(ValueError):
+        line.set_links("half blown")
