@@ -2,6 +2,7 @@
 
 .include ../build/xschem/column.spice
 .include ../build/rtl/efuse_ctrl.spice
+.include ../build/layout/program_path.sp
 
 * supplies, as in the array rig
 * the other seven columns' read current (about 2 mA at tt) would move VDD by 1 mV, so it is left out
@@ -33,13 +34,16 @@ xctrl vdd 0 a_0 a_1 a_2 din pgm margin rwl strobe rwlt rwlc sbt_0 sbt_1 sbt_2 sb
 xguard novdd fsource_pin vdd 0 supply_guard
 xref nref fsource_pin 0 ref_leg
 
-* stand-in until program_limiter is placed
-r_vpg_standin fsource_pin vpg 1m
-r_ps_standin ps 0 1m
+* program current limiter, metered at its supplies
+v_amm_limiter_fsource fsource_pin fsource_limiter 0
+v_amm_limiter_vdd vdd vdd_limiter 0
+xlimiter fsource_limiter vdd_limiter 0 ps vpg novdd program_limiter
 
 * column 0
 xcol ft fc pd pdb rwlt rwlc sbt_0 sbc_0 wbt_0 wbc_0 pch_0 reft_0 refc_0 sae_0 pre_0 pval_0 nref dout
-+ vdd 0 bl blb ps column
++ vdd 0 bl blb ps_0 column
+* the drawn path from the program devices' sources to PS, left out of the capacitance-only extraction
+r_source_0 ps_0 ps {r_path_source}
 xshift_t pt_0 novdd pd vpg vdd 0 level_shifter
 xshift_c pc_0 novdd pdb vpg vdd 0 level_shifter
 

@@ -17,11 +17,12 @@ v_margin pin_margin 0 0
 v_rwl pin_rwl 0 0
 v_strobe pin_strobe 0 0
 
-* links, metered, through the path's resistance
+* links, metered, through the FSOURCE strap and the drawn path to the drains
+.include program_feed.sp
 v_amm_t fsource ft_feed 0
-r_path_t ft_feed ft 1
+r_path_t ft_feed ft {r_feed}
 v_amm_c fsource fc_feed 0
-r_path_c fc_feed fc 1
+r_path_c fc_feed fc {r_feed}
 
 .save i(v_amm_t) i(v_amm_c) i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource) v(vpg) v(pd)
 .tran 1n 4u 0 1n

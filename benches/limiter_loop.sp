@@ -10,9 +10,11 @@ x_drive_t pt pin_t vdd 0 sg13g2_buf_2
 v_pin_t pin_t 0 {vdd}
 xshift_t pt novdd pd_drive vpg vdd 0 level_shifter
 xshift_c 0 novdd pdb vpg vdd 0 level_shifter
-r_path_t fsource ft 1
-r_path_c fsource fc 1
-xcol ft fc pd pdb 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 nref dout vdd 0 bl blb ps column
+.include program_feed.sp
+r_path_t fsource ft {r_feed}
+r_path_c fsource fc {r_feed}
+xcol ft fc pd pdb 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 nref dout vdd 0 bl blb ps_0 column
+r_source_0 ps_0 ps {r_path_source}
 
 * the other fourteen shifters' high rails (10.8 fF each) and seven columns' program sources
 * (132 fF each), with the VPG and PS wires of the array
@@ -26,8 +28,8 @@ l_break pd_drive pd 1g
 c_inject inject pd 1
 v_inject inject 0 dc 0 ac 1
 xload ft_load fc_load pd_drive 0 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 nref dout_load vdd 0 bl_load blb_load 0 column
-r_path_load fsource ft_load 1
-r_path_load_c fsource fc_load 1
+r_path_load fsource ft_load {r_feed}
+r_path_load_c fsource fc_load {r_feed}
 
 .control
 op

@@ -5,23 +5,41 @@
 v_vdd vdd_source 0 {vdd}
 .include array_rig.sp
 
-* ammeters in every link; column 6 has a link just above the threshold, column 7 an open one
-v_amm_t0 fsource ft_0 0
-v_amm_c0 fsource fc_0 0
-v_amm_t1 fsource ft_1 0
-v_amm_c1 fsource fc_1 0
-v_amm_t2 fsource ft_2 0
-v_amm_c2 fsource fc_2 0
-v_amm_t3 fsource ft_3 0
-v_amm_c3 fsource fc_3 0
-v_amm_t4 fsource ft_4 0
-v_amm_c4 fsource fc_4 0
-v_amm_t5 fsource ft_5 0
-v_amm_c5 fsource fc_5 0
-v_amm_t6 fsource top_6 0
-v_amm_c6 fsource fc_6 0
-v_amm_t7 fsource top_7 0
-v_amm_c7 fsource fc_7 0
+* ammeters in every link, each fed through the FSOURCE strap and the drawn path from FT to the
+* program device's drain; column 6 has a link just above the threshold, column 7 an open one
+.include program_feed.sp
+v_amm_t0 fsource feed_t0 0
+r_feed_t0 feed_t0 ft_0 {r_feed}
+v_amm_c0 fsource feed_c0 0
+r_feed_c0 feed_c0 fc_0 {r_feed}
+v_amm_t1 fsource feed_t1 0
+r_feed_t1 feed_t1 ft_1 {r_feed}
+v_amm_c1 fsource feed_c1 0
+r_feed_c1 feed_c1 fc_1 {r_feed}
+v_amm_t2 fsource feed_t2 0
+r_feed_t2 feed_t2 ft_2 {r_feed}
+v_amm_c2 fsource feed_c2 0
+r_feed_c2 feed_c2 fc_2 {r_feed}
+v_amm_t3 fsource feed_t3 0
+r_feed_t3 feed_t3 ft_3 {r_feed}
+v_amm_c3 fsource feed_c3 0
+r_feed_c3 feed_c3 fc_3 {r_feed}
+v_amm_t4 fsource feed_t4 0
+r_feed_t4 feed_t4 ft_4 {r_feed}
+v_amm_c4 fsource feed_c4 0
+r_feed_c4 feed_c4 fc_4 {r_feed}
+v_amm_t5 fsource feed_t5 0
+r_feed_t5 feed_t5 ft_5 {r_feed}
+v_amm_c5 fsource feed_c5 0
+r_feed_c5 feed_c5 fc_5 {r_feed}
+v_amm_t6 fsource feed_t6 0
+r_feed_t6 feed_t6 top_6 {r_feed}
+v_amm_c6 fsource feed_c6 0
+r_feed_c6 feed_c6 fc_6 {r_feed}
+v_amm_t7 fsource feed_t7 0
+r_feed_t7 feed_t7 top_7 {r_feed}
+v_amm_c7 fsource feed_c7 0
+r_feed_c7 feed_c7 fc_7 {r_feed}
 r_above_6 top_6 ft_6 4k
 r_open_7 top_7 ft_7 1meg
 

@@ -2,10 +2,10 @@
 
 .include fuse_model.sp
 
-* supplies: late = 0 raises FSOURCE 10 us before VDD, late = 1 removes VDD under FSOURCE
-.param late=0 state=0
+* supplies: late = 0 raises FSOURCE 10 us before VDD in rise ns, late = 1 removes VDD under FSOURCE
+.param late=0 state=0 rise=1000
 v_vdd vdd_source 0 pwl(0 {late*vdd} 1u {late*vdd} 2u {late*vdd} 4u {late*vdd} 5u 0 10u 0 11u {(1-late)*vdd} 12u {(1-late)*vdd})
-v_fsource_set fsource_set 0 pwl(0 0 1u {(1-late)*fsource} 2u {fsource} 12u {fsource})
+v_fsource_set fsource_set 0 pwl(0 0 {late > 0.5 ? 1u : 1001n - rise*1n} 0 {late > 0.5 ? 2u : 1001n} {fsource} 12u {fsource})
 .include column_rig.sp
 
 * pins held low, and steps of at most 1 ns while VDD passes the logic's wake-up
