@@ -3,16 +3,16 @@
 v_vdd vdd_source 0 {vdd}
 .include column_rig.sp
 
-* FSOURCE up at 0.2 us, a step towards 3.3 V during the pulse, down at 3.0 us
+* FSOURCE up at 0.2 us, a step towards 3.3 V during the pulse, down at 1.7 us
 .param step={fsource < 3.3 ? 0.3 : -0.3}
-v_fsource_set fsource_set 0 pwl(0 0 0.2u 0 0.3u {fsource} 2.3u {fsource} 2.31u {fsource + step} 2.55u {fsource + step} 2.56u {fsource} 3.0u {fsource} 3.1u 0)
+v_fsource_set fsource_set 0 pwl(0 0 0.2u 0 0.3u {fsource} 1.2u {fsource} 1.21u {fsource + step} 1.4u {fsource + step} 1.41u {fsource} 1.7u {fsource} 1.8u 0)
 
-* pins: the true link of column 0 programmed from 2.0 to 2.8 us
+* pins: the true link of column 0 programmed from 1.0 to 1.6 us
 v_a_0 pin_a_0 0 0
 v_a_1 pin_a_1 0 0
 v_a_2 pin_a_2 0 0
 v_din pin_din 0 {vdd}
-v_pgm pin_pgm 0 pwl(0 0 2u 0 2.00015u {vdd} 2.8u {vdd} 2.80015u 0)
+v_pgm pin_pgm 0 pwl(0 0 1u 0 1.00015u {vdd} 1.6u {vdd} 1.60015u 0)
 v_margin pin_margin 0 0
 v_rwl pin_rwl 0 0
 v_strobe pin_strobe 0 0
@@ -25,7 +25,7 @@ v_amm_c fsource fc_feed 0
 r_path_c fc_feed fc {r_feed}
 
 .save i(v_amm_t) i(v_amm_c) i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource) v(vpg) v(pd)
-.tran 1n 4u 0 1n
+.tran 1n 2.5u 0 1n
 
 .control
 set wr_singlescale

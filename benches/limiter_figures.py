@@ -8,9 +8,9 @@ from measure import MeasureError, load_table, vector
 
 # instants of benches/limiter.sp, in seconds
 FSOURCE_RISE = 0.2e-6
-IDLE = (1.2e-6, 1.9e-6)
-PULSE = (2.0e-6, 2.8e-6)
-OFF = (3.6e-6, 4.0e-6)
+IDLE = (0.6e-6, 0.95e-6)
+PULSE = (1.0e-6, 1.6e-6)
+OFF = (2.2e-6, 2.5e-6)
 SETTLED_AFTER = 20e-9
 START_SHARE = 0.9
 

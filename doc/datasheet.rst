@@ -6,8 +6,9 @@ production trim word of a radio transceiver in eight differential eFuse pairs an
 back with no reference voltage.
 
 Each bit is a pair of rsil links (0.5 um by 2 um). Programming blows the true link for a 1 or
-the complement link for a 0, through an 80 um thick-oxide program device whose gate a level
-shifter drives to FSOURCE. A normal read puts equal strong rhigh loads on both links of every
+the complement link for a 0, through a 140 um thick-oxide program device whose gate a level
+shifter drives to the program-gate level VPG. An on-chip limiter sets VPG so that the link
+carries 25 to 40 mA at every corner and FSOURCE level. A normal read puts equal strong rhigh loads on both links of every
 pair and lets a PMOS-input StrongARM latch in each column compare the two bit lines, so a
 blown link of 1 kohm or more reads correctly against an intact one. A margin read, used on
 the tester, puts a weak load of three strong units on one chosen link and compares it with a
@@ -139,6 +140,45 @@ fast, 3.6 V and -40 C, which the FSOURCE straps carry. The fuse model of the pro
 benches blows a link once it has carried more than 10 mA for about 20 ns, only to keep the
 simulations short, and gives no program time for a real link.
 
+Program current limiter
+-----------------------
+
+One limiter serves the array, because only one link is programmed at a time. The sources of
+all sixteen program devices join on one net, PS, which returns to VSS through a sense
+resistor of about 3.7 ohm of rppd. A transconductor in the core domain compares the drop
+across it with VDD/10 from a divider of ten equal rhigh units, and sets the level VPG on
+which every level shifter's output stage runs, so the selected program gate rises to VPG and
+not to FSOURCE. The limit is therefore 0.1 VDD over the sense resistance, about 32 mA at tt.
+Its spread over the corners follows VDD and the rppd sheet, about 0.81 to 1.24 of its
+typical value, which the window of 25 to 40 mA holds.
+
+VPG has a single high-impedance node with its compensation capacitor of about 1.4 pF, so the
+loop has one dominant pole. Between pulses nothing flows through the sense resistor, VPG
+rises to FSOURCE, and a pulse starts with the program gate at FSOURCE. The link current then
+overshoots for a few ns, by at most the figure of the peak row, before the loop pulls VPG
+down to its regulated level of about 2.0 to 2.3 V.
+
+The limiter enables itself when FSOURCE passes about 1.4 to 1.8 V, sensed by a divider of
+about 1 Mohm, and VDD is present. While it is disabled, or while VDD is missing, VPG is held
+at VSS, so no program gate can rise, and the limiter draws no current from either supply.
+The 2 us that PGM waits after FSOURCE has reached its level is the limiter's start-up budget.
+
+==================================================  ============================
+Characteristic                                      Limit
+==================================================  ============================
+Link current from 20 ns after PGM rises             25 to 40 mA
+Time from PGM rise into the window and staying      20 ns max
+Peak link current                                   110 mA max
+Phase margin of the loop                            60 degrees min
+Start-up from FSOURCE's rise to 90 % of its draw    2 us max
+Draw from FSOURCE between pulses                    1 mA max
+Draw from FSOURCE and from VDD, FSOURCE at VSS      1 uA max
+==================================================  ============================
+
+Each limit holds at every corner with FSOURCE at 3.0 and at 3.6 V, and the current window
+also holds through a 0.3 V step of FSOURCE in 10 ns during the pulse. The figures are in
+the table of electrical characteristics.
+
 Electrical characteristics
 --------------------------
 
@@ -175,7 +215,9 @@ Supplies
   VDD must be valid before FSOURCE rises, and FSOURCE must fall before VDD is removed. The
   array stays safe when this order is broken, because the supply guard clamps every program
   gate while VDD is missing (no link blew with FSOURCE up 10 us before VDD or with VDD
-  removed under FSOURCE, at tt, sf_cold and ff_cold). FSOURCE is driven to 3.0 to 3.6 V
+  removed under FSOURCE, at tt, sf_cold and ff_cold). The fastest FSOURCE edge shown safe
+  with VDD absent is a step from VSS to 3.6 V in 10 ns, which keeps every program gate
+  below 0.3 V; no faster edge was simulated. FSOURCE is driven to 3.0 to 3.6 V
   only for programming, and held at VSS, at most 50 mV, for every read. A read with
   FSOURCE left above VSS returns the correct value or the fail value, never a false pass.
 

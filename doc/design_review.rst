@@ -247,3 +247,74 @@ review of the corners, layout, model and sequencer work, found the cases below.
        coefficient (Read model).
      - model at every corner (row model_agreement), about 200 CPU-s a corner in runs
        through `signoff sim` at tt, ss_cold and ff_cold.
+
+Program side and supply order, second release
+---------------------------------------------
+
+A reading of the extracted column, its decks and waveforms, with supply_order's decks rerun
+on fast FSOURCE edges, found the cases below on the program side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 32 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The sequencer's pulse was 100 ns and the datasheet said that a link blows within
+       20 ns, a property of the benches' fuse model, while the reference paper programs for
+       200 us. Over so long a pulse the link heads, the NT strip and the drain fingers
+       carried 23 to 76 times the PDK's DC figures, and the link current followed the corner
+       from 27 to 56 mA.
+     - Serious
+     - program_limiter holds the link current to 25 to 40 mA from VDD/10 across an rppd
+       sense resistor, the program devices grew to 140 um for its headroom at ss_hot, the
+       sequencer's default pulse is 200 us with a 2 us wait for the limiter, and the program
+       path but the link heads is drawn to the DC figures at 40 mA (Column layout, Program
+       path).
+     - limiter and limiter_loop at every corner with FSOURCE at 3.0 and 3.6 V (rows
+       limiter_window_low, limiter_window_high, limiter_settling, limiter_peak,
+       limiter_phase_margin, limiter_start, limiter_idle, limiter_off_fsource,
+       limiter_off_vdd), the planted fault tests/faults/program_limiter_no_compensation.patch
+       (caught by limiter_phase_margin), the sequencer bench (rows program_pulse_width and
+       limiter_start_wait), and the column's path rows in signoff/column.toml.
+   * - supply_order ramped FSOURCE over 1 us only. With FSOURCE stepped in 10 ns and 100 ns
+       and VDD absent, the program gates rose to 0.76 and 0.98 V at sf_cold and 0.59 and
+       0.60 V at ff_cold from shifter state 1.
+     - Serious
+     - The level shifters run from VPG, which the limiter holds at VSS while VDD is
+       missing, supply_guard couples NOVDD to FSOURCE through 0.86 pF so that the hold-off
+       clamps follow a fast edge, and bleeders start each program gate and VPG at VSS (note:
+       Program gates lifted by a fast FSOURCE edge).
+     - supply_order at tt, sf_cold and ff_cold with FSOURCE stepped in 10 ns and 100 ns from
+       both shifter states (rows supply_order_fast_gates and supply_order_fast_links); the
+       datasheet gives 10 ns as the fastest edge shown safe.
+   * - The extraction holds capacitance only and program.sp fed each FT through 1 ohm, so the
+       program current rows saw none of the drawn path's contacts, vias and fingers, nor the
+       FSOURCE strap. Every VSS piece touched the substrate, so LVS could not see an open
+       join on the program return.
+     - Moderate
+     - scripts/program_path.py computes the drawn path's resistances from the layout's
+       widths and cut counts with the PDK's sheet and via resistances, and the program,
+       limiter and array benches feed every link through them and a stated 0.33 ohm FSOURCE
+       strap (benches/program_feed.sp). The program devices' sources are a net of their own,
+       PS, and the project's layout checks join VSS, PS, FT and FC through metals and cuts
+       alone.
+     - program (rows program_current and program_peak) and limiter; the layout check's row
+       metal_open_nets in signoff/column.toml, with a hand-made case of a broken VSS join in
+       tests/cases/layout_rules that must fail.
+   * - The whole sign-off took about 207 CPU-min of user time, about 105 minutes on a 2-core
+       machine against CI's 120, with new benches to come.
+     - Moderate
+     - fsource_read and supply_order run on a one-column rig with its control, shifters,
+       guard, reference and limiter (benches/column_rig.sp), the limiter's rows run on one
+       column, and the whole of .ci/run has a budget of 200 CPU-min of user time.
+     - The record of bench CPU times from the last whole run (Bench CPU time).
+   * - The rsil model warned of current density above jmax at a read, and nothing bounded
+       how long RWL stays high.
+     - Minor
+     - The warning compares with the R3 model's default jmax, which the PDK does not set.
+       A read held high keeps every element of the drawn read path below half of its DC
+       figure, so the datasheet gives no limit on the RWL high time and says why.
+     - read_current at ff_cold (row read_current), and the datasheet's timing table.

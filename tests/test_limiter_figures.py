@@ -27,11 +27,11 @@ def link_current(time):
 
 def limiter_draw(time):
     """Zero until 150 ns after FSOURCE rises, then 400 uA until FSOURCE falls."""
-    return 400e-6 if figures.FSOURCE_RISE + 150e-9 <= time < 3.05e-6 else 0.0
+    return 400e-6 if figures.FSOURCE_RISE + 150e-9 <= time < 1.85e-6 else 0.0
 
 
 def write(tmp_path, current=link_current, draw=limiter_draw, vdd_draw=lambda time: 0.0):
-    times = [step * 1e-9 for step in range(4001)]
+    times = [step * 1e-9 for step in range(2501)]
     names = ["time", "i_link", "i_other", "i_limiter_fsource", "i_limiter_vdd", "fsource"]
     rows = [[time, current(time), 0.0, draw(time), vdd_draw(time), 3.3] for time in times]
     path = tmp_path / "waves.txt"
@@ -71,7 +71,7 @@ def test_a_current_outside_the_window_at_the_end_fails(tmp_path):
 
 
 def test_off_draw_takes_the_larger_magnitude(tmp_path):
-    table = write(tmp_path, vdd_draw=lambda time: -2e-6 if time > 3.7e-6 else 0.5e-6)
+    table = write(tmp_path, vdd_draw=lambda time: -2e-6 if time > 2.3e-6 else 0.5e-6)
     assert figures.figures(table, LOW, HIGH)["off_vdd_ua"] == pytest.approx(2.0)
 
 

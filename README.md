@@ -6,7 +6,9 @@ band codes) in eight differential eFuse pairs, and reads the word back with no r
 voltage.
 
 Each bit is a pair of rsil links. Programming blows the true link for a 1 or the complement
-link for a 0, through an 80 um thick-oxide program device driven from FSOURCE (3.0 to 3.6 V).
+link for a 0, through a 140 um thick-oxide program device whose gate rises to VPG, the level
+that an on-chip current limiter sets from FSOURCE (3.0 to 3.6 V) so that the link carries 25 to
+40 mA at every corner. A program pulse lasts 200 us.
 A normal read puts equal strong rhigh loads on both links of every pair, and a PMOS-input
 StrongARM latch in each column compares the two bit lines. A margin read, used on the tester,
 loads one link with a weak load of three strong units and compares it with an rppd reference
@@ -23,13 +25,16 @@ link's drift over its life.
  | efuse_ctrl |------------------>| level_shifter |------+    |
  | kit cells  |                   |   x16         |      |    |
  |            |  RWLT RWLC        +---------------+      v    v
- |            |-------------------------------------> +----------+
- |            |  SBT SBC WBT WBC PCH REFT REFC        |  column  |--> DOUT[7:0]
- |            |  SAE PRE PVAL                         |   x8     |
- +------------+-------------------------------------> | fuse_pair|
-        +--------------+ NOVDD   +---------+  NREF    | bl_load  |
-        | supply_guard |-------> | ref_leg |--------> | latch    |
-        +--------------+         +---------+          +----------+
+ |            |-------------------------^-----------> +----------+
+ |            |  SBT SBC WBT WBC PCH    | VPG         |  column  |--> DOUT[7:0]
+ |            |  REFT REFC SAE PRE PVAL |             |   x8     |
+ +------------+-------------------------|-----------> | fuse_pair|
+                              +-----------------+ PS  | bl_load  |
+                              | program_limiter |<----| latch    |
+                              +-----------------+     +----------+
+        +--------------+ NOVDD   +---------+  NREF         ^
+        | supply_guard |-------> | ref_leg |---------------'
+        +--------------+         +---------+
 ```
 
 ## Pins
