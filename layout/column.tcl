@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 set W 36.0
 set LEAVES {sense_latch xlatch bl_load xload fuse_pair xpair}
-set PORTS {FT FC PD PDB RWLT RWLC SBT SBC WBT WBC PCH REFT REFC SAE PRE PVAL NREF DOUT VDD VSS BL BLB}
+set PORTS {FT FC PD PDB RWLT RWLC SBT SBC WBT WBC PCH REFT REFC SAE PRE PVAL NREF DOUT VDD VSS BL BLB PS}
 set XT 4.0
 set XC 9.0
 

@@ -22,7 +22,7 @@ C {sg13g2_pr/rsil.sym} 0 -360 0 0 {name=RLT w=0.5e-6 l=2e-6 model=rsil body=VSS 
 C {lab_pin.sym} 0 -390 0 0 {name=l1 lab=FT}
 C {lab_pin.sym} 0 -330 0 0 {name=l2 lab=NT}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -160 0 0 {name=MPT l=0.45u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X
-as=29.6p ad=26.6p ps=165.8u pd=145.3u
+as=53.6p ad=50.4p ps=160.72u pd=150.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -190 0 0 {name=l3 lab=NT}
 C {lab_pin.sym} -20 -160 0 0 {name=l4 lab=PD}
@@ -39,7 +39,7 @@ C {sg13g2_pr/rsil.sym} 500 -360 0 0 {name=RLC w=0.5e-6 l=2e-6 model=rsil body=VS
 C {lab_pin.sym} 500 -390 0 0 {name=l11 lab=FC}
 C {lab_pin.sym} 500 -330 0 0 {name=l12 lab=NC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -160 0 0 {name=MPC l=0.45u w=140u ng=14 m=1 model=sg13_hv_nmos spiceprefix=X
-as=29.6p ad=26.6p ps=165.8u pd=145.3u
+as=53.6p ad=50.4p ps=160.72u pd=150.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 -190 0 0 {name=l13 lab=NC}
 C {lab_pin.sym} 480 -160 0 0 {name=l14 lab=PDB}
