@@ -45,12 +45,14 @@ DEV MRC sg13_hv_nmos $READ [MX $XC] $YR
 # strips: even ones are PS, odd ones NT (true) or NC (complement)
 # Metal1 to Metal4 run along every strip with two cut columns on each level;
 # Metal5 lies in bands across the row, PS, drain, PS, drain from the bottom,
-# and each strip's Metal4 takes Via4 only under a band of its own net.
+# and each strip's Metal4 takes Via4 only under a band of its own net. The
+# inner bands end 0.32 um inside their TopMetal1 teeth, which shortens the run
+# along a strip to its next band of its own.
 set BANDS {
-    ps    -3.3  0.0
-    drain  0.24 4.64
-    ps     4.88 9.28
-    drain  9.52 12.0
+    ps    -3.3  1.02
+    drain  1.26 4.64
+    ps     4.88 8.26
+    drain  8.5  12.0
 }
 for {set k 0} {$k <= $NS} {incr k} {
     SR m1 $k 0.475 0.07 9.93

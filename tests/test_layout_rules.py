@@ -15,18 +15,32 @@ PLOT = ROOT / "scripts" / "plot_layout.py"
 LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
+    "Cont": (6, 0),
     "nSD": (7, 0),
     "nSD.block": (7, 21),
     "Metal1": (8, 0),
     "Metal2": (10, 0),
     "pSD": (14, 0),
+    "Via1": (19, 0),
+    "RES": (24, 0),
+    "Via2": (29, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
     "PWell.block": (46, 21),
+    "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Via4": (66, 0),
     "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
     "TopMetal2": (134, 0),
 }
+BASE = {"lub_violations", "lub_worst_um", "wide_space_violations", "wide_space_worst_um"}
+PATH = {f"path_ratio_{name}" for name in ("ft_strap", "ft_vias", "heads", "nt_vias", "nt_strap", "drain_vias",
+                                          "drain_contacts", "drain_fingers", "source_fingers", "source_contacts",
+                                          "source_vias", "ps_strap")}
+JOINS = {"metal_open_nets"}
 
 
 def build(case, folder):
@@ -44,6 +58,18 @@ def build(case, folder):
             child = layout.cell(words[1])
             assert child is not None, f"{case}:{number}: no earlier cell {words[1]}"
             cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(float(words[2]), float(words[3]))))
+        elif words[0] == "label":
+            text, name, x, y = words[1:]
+            cell.shapes(layout.layer(LAYERS[name][0], 25)).insert(db.DText(text, float(x), float(y)))
+        elif words[0] == "array":
+            name, *numbers = words[1:]
+            x1, y1, x2, y2 = map(float, numbers[:4])
+            columns, rows = int(numbers[4]), int(numbers[5])
+            dx, dy = float(numbers[6]), float(numbers[7])
+            for i in range(columns):
+                for j in range(rows):
+                    box = db.DBox(x1 + i * dx, y1 + j * dy, x2 + i * dx, y2 + j * dy)
+                    cell.shapes(layout.layer(*LAYERS[name])).insert(box)
         else:
             name, *corners = words
             pair = LAYERS.get(name) or tuple(int(part) for part in name.split("/"))
@@ -57,7 +83,7 @@ def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
 
 
-def figures(result):
+def figures(result, names=BASE):
     assert result.returncode == 0, result.stderr
     values = {}
     for line in result.stdout.splitlines():
@@ -65,7 +91,7 @@ def figures(result):
             name, value = line.split(" = ")
             assert name not in values, f"{name} printed twice"
             values[name] = float(value)
-    assert set(values) == {"lub_violations", "lub_worst_um", "wide_space_violations", "wide_space_worst_um"}
+    assert set(values) == names
     return values
 
 
@@ -259,3 +285,100 @@ def test_plot_of_a_missing_file_fails(tmp_path):
     assert result.returncode != 0
     assert "no such file" in result.stderr
     assert not png.exists()
+
+
+# program path
+
+def path_figures(case, folder, *options):
+    path = build(case, folder)
+    result = run(path, Path(case).stem.split("_", 1)[1], *options)
+    names = BASE | (PATH if "--program-path" in options else set()) | (JOINS if "--joins" in options else set())
+    return figures(result, names), result.stdout
+
+
+def test_path_ratios_of_a_known_path(tmp_path):
+    values, output = path_figures("30_path.txt", tmp_path, "--program-path")
+    expected = {
+        "ft_strap": 10.0,          # Metal2 2 um wide
+        "ft_vias": 0.0,            # no cuts above the head's Metal2
+        "heads": 33.333,           # 3 Via1 over the upper head
+        "nt_vias": 0.0,
+        "nt_strap": 40.0,          # the drain's Metal2 0.5 um wide
+        "drain_vias": 25.0,        # 4 Via1 on the drain strip
+        "drain_contacts": 13.333,  # 10 contacts
+        "drain_fingers": 10.638,   # 0.5 um of 40 mA over 3.76 um, on Metal1 0.5 um wide
+        "source_fingers": 7.837,   # 1.25 um of 20 mA over 3.19 um between Via2, on Metal2 0.5 um wide
+        "source_contacts": 6.667,
+        "source_vias": 25.0,       # 2 Via2 on a source strip of 20 mA
+        "ps_strap": 10.0,          # Metal3 2 um wide between the sides
+    }
+    for name, value in expected.items():
+        assert values[f"path_ratio_{name}"] == pytest.approx(value, abs=0.002), name
+    assert values["lub_violations"] == 0
+    for port in ("FT", "FC"):
+        assert f"path heads, {port}: 3 Via1 over a head: 33.33 times the DC figure" in output.splitlines()
+
+
+@pytest.mark.parametrize("case, thin", [("31_path_worst_a.txt", "FC"), ("32_path_worst_b.txt", "FT")])
+def test_path_ratio_is_the_worse_side_in_either_order(tmp_path, case, thin):
+    values, output = path_figures(case, tmp_path, "--program-path")
+    assert values["path_ratio_heads"] == pytest.approx(50.0, abs=0.002)
+    assert values["path_ratio_drain_contacts"] == pytest.approx(16.667, abs=0.002)
+    assert values["path_ratio_ft_strap"] == pytest.approx(10.0, abs=0.002)
+    assert f"path heads, {thin}: 2 Via1 over a head: 50.00 times the DC figure" in output.splitlines()
+
+
+def test_along_sends_each_point_to_its_nearest_cut():
+    sys.path.insert(0, str(SCRIPT.parent))
+    import layout_rules
+    one_end = layout_rules.along((0.0, 10.0), [10.0], 5.0)
+    assert one_end(9.99) == pytest.approx(4.995)
+    assert one_end(5.0) == pytest.approx(2.5)
+    both_ends = layout_rules.along((0.0, 10.0), [0.0, 10.0], 4.0)
+    assert both_ends(0.01) == pytest.approx(1.996)
+    assert both_ends(9.99) == pytest.approx(1.996)
+    assert both_ends(5.0) == pytest.approx(0.0, abs=1e-9)
+    assert layout_rules.line_ma("Metal1", 0.3) == 0.36
+    assert layout_rules.line_ma("Metal1", 0.5) == 0.5
+    assert layout_rules.line_ma("Metal2", 0.25) == 0.6
+    assert layout_rules.line_ma("Metal4", 0.93) == pytest.approx(1.86)
+    assert layout_rules.line_ma("TopMetal1", 3.0) == 45.0
+
+
+@pytest.mark.parametrize("case, message", [
+    ("35_path_no_ps.txt", "no label PS"),
+    ("36_path_no_link.txt", "no link with a head on FT"),
+])
+def test_path_that_cannot_be_traced_fails(tmp_path, case, message):
+    result = run(build(case, tmp_path), Path(case).stem.split("_", 1)[1], "--program-path")
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "path_ratio" not in result.stdout
+
+
+# metal-only joins
+
+def test_joins_of_a_path_joined_in_metal(tmp_path):
+    values, _ = path_figures("33_joins_closed.txt", tmp_path, "--joins", "VSS,PS,FT,FC")
+    assert values["metal_open_nets"] == 0
+
+
+def test_joins_find_vss_joined_only_through_the_substrate(tmp_path):
+    values, output = path_figures("34_joins_open.txt", tmp_path, "--joins", "VSS,PS,FT,FC")
+    assert values["metal_open_nets"] == 1
+    line, = [line for line in output.splitlines() if line.startswith("open:")]
+    assert line.startswith("open: VSS is in 2 pieces")
+
+
+def test_joins_of_a_missing_label_fail(tmp_path):
+    result = run(build("33_joins_closed.txt", tmp_path), "joins_closed", "--joins", "VSS,VDD")
+    assert result.returncode != 0
+    assert "no label VDD" in result.stderr
+    assert "metal_open_nets" not in result.stdout
+
+
+@pytest.mark.parametrize("options", [["--joins"], ["--joins", "--program-path"], ["--paths"]])
+def test_garbled_options_fail(tmp_path, options):
+    result = run(build("30_path.txt", tmp_path), "path", *options)
+    assert result.returncode != 0
+    assert "usage" in result.stderr
