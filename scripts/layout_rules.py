@@ -417,8 +417,8 @@ class Strip:
         self.polygon, self.net, self.current, self.vertical = polygon, net, current, vertical
 
 
-def program_path(layout, cell, region):
-    dbu = layout.dbu
+def trace(layout, cell, region):
+    """the program path of each strap port: its link's heads, its drain and the strips of its program device"""
     nets = Nets(layout, cell, False)
     source = net_of_label(nets, SOURCE_PORT)
     gatpoly = region(GATPOLY)
@@ -426,63 +426,73 @@ def program_path(layout, cell, region):
     sd = region(ACTIV) - gatpoly
     # Magic writes a silicided poly resistor's body as PolyRes under the RES marker, with GatPoly on its heads only
     bodies = region(RES)
-    heads_all = gatpoly - bodies
+    heads = gatpoly - bodies
     contacts = region(CONT)
 
-    results = {name: [] for name in PATH_ELEMENTS}
+    sides = []
     for port in STRAP_PORTS:
         strap = net_of_label(nets, port)
-        upper, lower = None, None
+        found = None
         for body in bodies.each():
-            heads = [head for head in heads_all.interacting(db.Region(body).sized(1)).each()]
-            if len(heads) != 2:
+            pair = list(heads.interacting(db.Region(body).sized(1)).each())
+            if len(pair) != 2:
                 continue
-            owners = [nets.at("poly", inside_point(head)) for head in heads]
+            owners = [nets.at("poly", inside_point(head)) for head in pair]
             ids = [owner.cluster_id if owner is not None else None for owner in owners]
             if strap.cluster_id in ids:
                 index = ids.index(strap.cluster_id)
-                upper, lower = heads[index], heads[1 - index]
-                drain = owners[1 - index]
+                found = (pair[index], pair[1 - index], owners[1 - index])
                 break
-        if upper is None:
+        if found is None:
             fail(f"no link with a head on {port}: the program path cannot be measured")
+        upper, lower, drain = found
         if drain is None:
             fail(f"the other head of {port}'s link is on no net")
+        sides.append(PathSide(port, nets, strap, drain, source, upper, lower, channels, sd, contacts))
+    return sides
 
-        side = PathSide(port, nets, dbu, strap, drain, source, upper, lower, channels, sd, contacts)
+
+def program_path(layout, cell, region):
+    results = {name: [] for name in PATH_ELEMENTS}
+    for side in trace(layout, cell, region):
         for name, value in side.elements().items():
             results[name].append(value)
     return results
 
 
 class PathSide:
-    def __init__(self, port, nets, dbu, strap, drain, source, upper, lower, channels, sd, contacts):
-        self.port, self.nets, self.dbu = port, nets, dbu
-        self.contacts = contacts
+    def __init__(self, port, nets, strap, drain, source, upper, lower, channels, sd, contacts):
+        self.port, self.nets, self.dbu = port, nets, nets.dbu
         self.strap, self.drain, self.source = strap, drain, source
         self.upper, self.lower = upper, lower
-        self.channels, self.sd = channels, sd
+        self.channels, self.sd, self.contacts = channels, sd, contacts
+        self.strip_list = None
 
     def cuts_of(self, net, name):
         return self.nets.shapes(net, name)
 
-    def head(self, polygon, net):
+    def head_cuts(self, polygon, net):
+        """{cut: cuts} on a head and over it, from its contacts up into the net's top metal"""
         area = db.Region(polygon.bbox())
-        contacts = count_inside(self.contacts, db.Region(polygon))
-        via1 = count_inside(self.cuts_of(net, "Via1"), area)
-        return max((cut_ratio(PROGRAM_MA, "Cont", contacts), f"{contacts} contacts on a head"),
-                   (cut_ratio(PROGRAM_MA, "Via1", via1), f"{via1} Via1 over a head"))
+        found = {"Cont": self.contacts.inside(db.Region(polygon))}
+        top, _ = top_metal(self.nets, net)
+        for metal, _, cut, _ in STACK:
+            if metal == top:
+                break
+            found[cut] = self.cuts_of(net, cut).inside(area)
+        return found
+
+    def head(self, polygon, net):
+        cuts = self.head_cuts(polygon, net)
+        return max((cut_ratio(PROGRAM_MA, "Cont", cuts["Cont"].count()), f"{cuts['Cont'].count()} contacts on a head"),
+                   (cut_ratio(PROGRAM_MA, "Via1", cuts["Via1"].count()), f"{cuts['Via1'].count()} Via1 over a head"))
 
     def stack(self, polygon, net):
         """the worst level of the cuts over a head, from Via2 up into the net's top metal"""
-        area = db.Region(polygon.bbox())
-        top, _ = top_metal(self.nets, net)
         worst = (0.0, "no cuts above Metal2 over the head")
-        for metal, _, cut, _ in STACK[1:]:
-            if metal == top:
-                break
-            count = count_inside(self.cuts_of(net, cut), area)
-            worst = max(worst, (cut_ratio(PROGRAM_MA, cut, count), f"{count} {cut} over the head"))
+        for cut, cuts in self.head_cuts(polygon, net).items():
+            if cut not in ("Cont", "Via1"):
+                worst = max(worst, (cut_ratio(PROGRAM_MA, cut, cuts.count()), f"{cuts.count()} {cut} over the head"))
         return worst
 
     def strap_ratio(self, net):
@@ -511,6 +521,11 @@ class PathSide:
 
     def strips(self):
         """source and drain strips beside the gates between this side's drain and PS, with their shares"""
+        if self.strip_list is None:
+            self.strip_list = self.find_strips()
+        return self.strip_list
+
+    def find_strips(self):
         pieces = list(self.sd.each())
         owner = [self.nets.at("diffusion", inside_point(piece)) for piece in pieces]
         gates = []
@@ -576,49 +591,62 @@ class PathSide:
                                 f"{cuts.count()} {cut} on a strip of {strip.current:.2f} mA at {self.spot(strip)} um"))
         return worst
 
-    def row_cuts(self, net, strips):
-        """the cuts into the net's top metal over this side's row, the lower head's excepted"""
+    def row_cut_set(self, net):
+        """(cut, cuts) into the net's top metal over this side's row, the lower head's excepted"""
         top, _ = top_metal(self.nets, net)
         cut = cut_below(top)
         row = db.Region()
-        for strip in strips:
+        for strip in self.strips():
             row += self.corridor(strip)
         cuts = self.cuts_of(net, cut).inside(row.merged())
-        count = cuts.count() - cuts.inside(db.Region(self.lower.bbox())).count()
-        return (cut_ratio(PROGRAM_MA, cut, count), f"{count} {cut} into {top} over the row")
+        return cut, cuts - cuts.inside(db.Region(self.lower.bbox()))
 
-    def strip_fingers(self, strip):
-        """the worst current along any finger metal over the strip against its DC figure; each metal takes its
-        current evenly over the span of the cuts below it and passes it up at its nearest cut above"""
+    def row_cuts(self, net, strips):
+        cut, cuts = self.row_cut_set(net)
+        top, _ = top_metal(self.nets, net)
+        return (cut_ratio(PROGRAM_MA, cut, cuts.count()), f"{cuts.count()} {cut} into {top} over the row")
+
+    def profiles(self, strip):
+        """for each finger metal over the strip: (metal, cut, cut count, current along it, width at an axis
+        position, axis marks); each metal takes its current evenly over the span of the cuts below it and
+        passes it up at its nearest cut above"""
         frame = self.frame(strip)
         feed = self.contacts.inside(db.Region(strip.polygon))
-        worst = (0.0, "")
+        found = []
         for metal, finger, cuts, cut in self.fingers(strip):
-            turned = finger.transformed(frame)
             below = [(frame * part.bbox()) for part in feed.each()]
             if not below:
                 fail(f"{metal} over a strip at {self.spot(strip)} um has nothing below it")
             span = (min(box.bottom for box in below) * self.dbu, max(box.top for box in below) * self.dbu)
             positions = [(frame * part.bbox()).center().y * self.dbu for part in cuts.each()]
-            if not positions:
-                fail(f"{metal} over a strip at {self.spot(strip)} um has no {cut} above it")
             current = along(span, positions, strip.current)
             slabs = []
-            for part in turned.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            for part in finger.transformed(frame).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
                 box = part.bbox()
                 slabs.append((box.bottom * self.dbu, box.top * self.dbu, box.width() * self.dbu))
+
+            def width(y, slabs=slabs):
+                return sum(w for bottom, top, w in slabs if bottom <= y <= top)
+
             marks = sorted({*span, *positions, *[edge for low, high, _ in slabs for edge in (low, high)]})
+            found.append((metal, cut, cuts.count(), current, width, marks))
+            feed = cuts
+        return found
+
+    def strip_fingers(self, strip):
+        """the worst current along any finger metal over the strip against its DC figure"""
+        worst = (0.0, "")
+        for metal, cut, count, current, width, marks in self.profiles(strip):
             for low, high in zip(marks, marks[1:]):
                 for y in (low + 1e-6, high - 1e-6):
                     flow = current(y)
                     if flow <= 0:
                         continue
-                    width = sum(w for bottom, top, w in slabs if bottom <= y <= top)
-                    allowed = line_ma(metal, width) if width > 0 else 0.0
+                    wide = width(y)
+                    allowed = line_ma(metal, wide) if wide > 0 else 0.0
                     ratio = flow / allowed if allowed else math.inf
-                    worst = max(worst, (ratio, f"{metal} {width:.3f} um wide carries {flow:.2f} mA along a "
+                    worst = max(worst, (ratio, f"{metal} {wide:.3f} um wide carries {flow:.2f} mA along a "
                                                f"strip at {self.spot(strip)} um"))
-            feed = cuts
         return worst
 
     def spot(self, strip):
