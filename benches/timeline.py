@@ -185,12 +185,13 @@ def program(fsource="fsource"):
     start = line.now
     line.address(start, 6)
     line.set("DIN", start, "1")
-    line.fsource += [(start, "0"), (start + FSOURCE_RAMP, fsource), (start + FSOURCE_RAMP + 40.0, fsource),
-                     (start + 2 * FSOURCE_RAMP + 40.0, "0")]
-    line.set("PGM", start + FSOURCE_RAMP + FSOURCE_SETTLE, "1")
-    line.set("PGM", start + 2 * FSOURCE_RAMP + 60.0, "0")
-    line.late = {"start": start + FSOURCE_RAMP + FSOURCE_SETTLE, "column": 6}
-    line.now = start + 2 * FSOURCE_RAMP + 60.0 + FSOURCE_FALL_WAIT
+    rise = start + FSOURCE_RAMP + FSOURCE_SETTLE
+    line.fsource += [(start, "0"), (start + FSOURCE_RAMP, fsource), (rise + 30.0, fsource),
+                     (rise + 30.0 + FSOURCE_RAMP, "0")]
+    line.set("PGM", rise, "1")
+    line.set("PGM", rise + 50.0 + FSOURCE_RAMP, "0")
+    line.late = {"start": rise, "column": 6}
+    line.now = rise + 50.0 + FSOURCE_RAMP + FSOURCE_FALL_WAIT
     for column in (6, 7):
         line.read(True, column, "1", expect={column: 1})
     return line

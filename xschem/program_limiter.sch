@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {sense, about 3.7 ohm: 119 mV at 32 mA;
+T {sense, about 3.6 ohm: 120 mV at 33 mA;
 rppd tracks the reference resistors
 and drifts 170 ppm/K} -60 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS w=103e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS w=104e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=PS}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
 T {fsource divider, about 1 Mohm:
@@ -209,17 +209,18 @@ C {lab_pin.sym} 780 1500 0 0 {name=l102 lab=VDD}
 C {lab_pin.sym} 820 1530 0 0 {name=l103 lab=XU}
 C {lab_pin.sym} 820 1500 0 0 {name=l104 lab=VSS}
 T {wide, so the mirror stays saturated
-with 0.75 V across MUP at ss_hot} 1140 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MUD l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
-as=13.6p ad=10.2p ps=82.72u pd=62.04u
+with 0.75 V across MUP at ss_hot,
+where the loop gain is least} 1140 1390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MUD l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+as=24.48p ad=20.4p ps=158.16u pd=124.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1220 1470 0 0 {name=l105 lab=FSOURCE}
 C {lab_pin.sym} 1180 1500 0 0 {name=l106 lab=BUP}
 C {lab_pin.sym} 1220 1530 0 0 {name=l107 lab=BUP}
 C {lab_pin.sym} 1220 1500 0 0 {name=l108 lab=FSOURCE}
 T {same as MUD} 1540 1390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MUP l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
-as=13.6p ad=10.2p ps=82.72u pd=62.04u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MUP l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+as=24.48p ad=20.4p ps=158.16u pd=124.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1620 1470 0 0 {name=l109 lab=FSOURCE}
 C {lab_pin.sym} 1580 1500 0 0 {name=l110 lab=BUP}
