@@ -16,7 +16,7 @@ set HW 5.5
 set YH1 25.34
 set YB 28.3
 set YH2 [expr {$YB + 2.0}]
-set YTOP 34.0
+set YTOP 33.5
 
 set READ {w 5 l 0.45 nf 2 conn_gates 1 viasrc 70 viadrn 70}
 set PROG {w 10 l 0.45 nf 28 ccols 2 conn_gates 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0}

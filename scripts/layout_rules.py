@@ -347,8 +347,9 @@ LINE_DC = {
 CUT_DC = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4, "TopVia2": 10.0}
 
 # the figures, in the order printed, along the path from the strap port to PS
-PATH_ELEMENTS = ["ft_strap", "ft_vias", "heads", "nt_vias", "nt_strap", "drain_vias", "drain_contacts",
-                 "drain_fingers", "source_fingers", "source_contacts", "source_vias", "ps_strap"]
+PATH_ELEMENTS = ["ft_strap", "ft_vias", "heads", "nt_vias", "nt_strap", "drain_bands", "drain_vias",
+                 "drain_contacts", "drain_fingers", "source_fingers", "source_contacts", "source_vias",
+                 "source_bands", "ps_strap"]
 
 
 def line_ma(metal, width):
@@ -517,7 +518,51 @@ class PathSide:
             ratios[f"{kind}_fingers"] = max(self.strip_fingers(strip) for strip in own)
             vias = max(self.strip_vias(strip) for strip in own)
             ratios[f"{kind}_vias"] = max(vias, self.row_cuts(net, strips))
+            ratios[f"{kind}_bands"] = self.bands(net, own)
         return {name: (ratio, f"{self.port}: {text}") for name, (ratio, text) in ratios.items()}
+
+    def bands(self, net, own):
+        """the worst current across the edge of a band's exit cuts: a band is the metal that takes the cuts above
+        the strips' top finger metal, each cut with an even share of its strip's current, and hands it up through
+        its own cuts; above the net's top metal there are no bands"""
+        top, _ = top_metal(self.nets, net)
+        entries = []
+        metal = None
+        for strip in own:
+            finger_metal, _, cuts, cut = self.fingers(strip)[-1]
+            metal = STACK[[row[0] for row in STACK].index(finger_metal) + 1][0]
+            share = strip.current / cuts.count()
+            entries += [(part.bbox().center(), share) for part in cuts.each()]
+        if metal == top:
+            return (0.0, f"no bands below {top}")
+        exit_cut = cut_below(STACK[[row[0] for row in STACK].index(metal) + 1][0])
+        worst = (0.0, "")
+        for piece in self.nets.shapes(net, metal).each():
+            inside = [(point, share) for point, share in entries if piece.inside(point)]
+            if not inside:
+                continue
+            band = db.Region(piece)
+            exits = self.cuts_of(net, exit_cut).inside(band)
+            exits = exits - exits.inside(db.Region(self.lower.bbox()))
+            if exits.is_empty():
+                fail(f"a {metal} band at {where(band.bbox().center(), self.dbu)} um takes cuts but has no {exit_cut}")
+            box = exits.bbox()
+            far = band.bbox()
+            edges = [
+                (sum(share for point, share in inside if point.y > box.top), db.Box(far.left, box.top, far.right, box.top + 1)),
+                (sum(share for point, share in inside if point.y < box.bottom), db.Box(far.left, box.bottom - 1, far.right, box.bottom)),
+                (sum(share for point, share in inside if point.x > box.right), db.Box(box.right, far.bottom, box.right + 1, far.top)),
+                (sum(share for point, share in inside if point.x < box.left), db.Box(box.left - 1, far.bottom, box.left, far.top)),
+            ]
+            for flow, line in edges:
+                if flow <= 0:
+                    continue
+                width = (band & db.Region(line)).area() * self.dbu
+                allowed = line_ma(metal, width)
+                worst = max(worst, (flow / allowed if allowed else math.inf,
+                                    f"{metal} band {width:.3f} um wide carries {flow:.2f} mA to its {exit_cut} at "
+                                    f"{where(band.bbox().center(), self.dbu)} um"))
+        return worst
 
     def strips(self):
         """source and drain strips beside the gates between this side's drain and PS, with their shares"""
@@ -565,17 +610,22 @@ class PathSide:
                 f"{count} contacts on a strip of {strip.current:.2f} mA at {self.spot(strip)} um")
 
     def fingers(self, strip):
-        """(metal, finger region, cuts above it, cut) for the metals over the strip below its net's top metal,
-        up to Metal4"""
+        """(metal, finger region, cuts above it, cut) for the metals that run over the strip alone, below its
+        net's top metal; a metal that also covers another strip of the row is a band"""
         corridor = self.corridor(strip)
         top, _ = top_metal(self.nets, strip.net)
+        others = db.Region()
+        for other in self.strips():
+            if other is not strip:
+                others.insert(other.polygon)
         found = []
-        for metal, _, cut, _ in STACK[:4]:
+        for metal, _, cut, _ in STACK:
             if metal == top:
                 break
-            finger = (self.nets.shapes(strip.net, metal) & corridor).interacting(db.Region(strip.polygon))
-            if finger.is_empty():
+            piece = self.nets.shapes(strip.net, metal).interacting(db.Region(strip.polygon))
+            if piece.is_empty() or not piece.interacting(others).is_empty():
                 break
+            finger = piece & corridor
             cuts = self.cuts_of(strip.net, cut).inside(finger)
             if cuts.is_empty():
                 fail(f"{metal} over a strip at {self.spot(strip)} um has no {cut} above it")

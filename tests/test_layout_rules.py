@@ -37,9 +37,9 @@ LAYERS = {
     "TopMetal2": (134, 0),
 }
 BASE = {"lub_violations", "lub_worst_um", "wide_space_violations", "wide_space_worst_um"}
-PATH = {f"path_ratio_{name}" for name in ("ft_strap", "ft_vias", "heads", "nt_vias", "nt_strap", "drain_vias",
-                                          "drain_contacts", "drain_fingers", "source_fingers", "source_contacts",
-                                          "source_vias", "ps_strap")}
+PATH = {f"path_ratio_{name}" for name in ("ft_strap", "ft_vias", "heads", "nt_vias", "nt_strap", "drain_bands",
+                                          "drain_vias", "drain_contacts", "drain_fingers", "source_fingers",
+                                          "source_contacts", "source_vias", "source_bands", "ps_strap")}
 JOINS = {"metal_open_nets"}
 
 
@@ -304,12 +304,14 @@ def test_path_ratios_of_a_known_path(tmp_path):
         "heads": 33.333,           # 3 Via1 over the upper head
         "nt_vias": 0.0,
         "nt_strap": 40.0,          # the drain's Metal2 0.5 um wide
+        "drain_bands": 0.0,        # the drain's finger leads straight into its top metal
         "drain_vias": 25.0,        # 4 Via1 on the drain strip
         "drain_contacts": 13.333,  # 10 contacts
         "drain_fingers": 10.638,   # 0.5 um of 40 mA over 3.76 um, on Metal1 0.5 um wide
         "source_fingers": 7.837,   # 1.25 um of 20 mA over 3.19 um between Via2, on Metal2 0.5 um wide
         "source_contacts": 6.667,
         "source_vias": 25.0,       # 2 Via2 on a source strip of 20 mA
+        "source_bands": 0.0,
         "ps_strap": 10.0,          # Metal3 2 um wide between the sides
     }
     for name, value in expected.items():
@@ -317,6 +319,17 @@ def test_path_ratios_of_a_known_path(tmp_path):
     assert values["lub_violations"] == 0
     for port in ("FT", "FC"):
         assert f"path heads, {port}: 3 Via1 over a head: 33.33 times the DC figure" in output.splitlines()
+
+
+def test_path_band_carries_its_cuts_to_its_exit_cuts(tmp_path):
+    values, output = path_figures("37_path_band.txt", tmp_path, "--program-path")
+    # both source strips' lower Via2, 10 mA each, cross the 3.9 um Metal3 band to its Via3 row
+    assert values["path_ratio_source_bands"] == pytest.approx(20.0 / 7.8, abs=0.002)
+    assert values["path_ratio_drain_bands"] == 0.0
+    # 7 Via3 of the band lie over the row
+    assert values["path_ratio_source_vias"] == pytest.approx(25.0, abs=0.002)
+    assert values["path_ratio_ps_strap"] == pytest.approx(25.0, abs=0.002)
+    assert "path source_bands, FC: Metal3 band 3.900 um wide carries 20.00 mA to its Via3" in output
 
 
 @pytest.mark.parametrize("case, thin", [("31_path_worst_a.txt", "FC"), ("32_path_worst_b.txt", "FT")])
