@@ -329,6 +329,7 @@ def joins(layout, cell, names):
 
 # program path
 
+# the largest current that the program current limiter lets through a link
 PROGRAM_MA = 40.0
 STRAP_PORTS = ("FT", "FC")
 SOURCE_PORT = "PS"

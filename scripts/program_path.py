@@ -41,13 +41,13 @@ def fail(message):
     sys.exit(1)
 
 
-def cuts(counts, kind=None):
-    """resistance of cut levels in series, each level's cuts in parallel"""
+def cuts(counts, contact="Cont"):
+    """resistance of cut levels in series, each level's cuts in parallel; contact names the contacts' kind"""
     total = 0.0
     for cut, count in counts.items():
         if count == 0:
             return math.inf
-        total += RESISTANCE[kind if kind and cut == "Cont" else cut] / count
+        total += RESISTANCE[contact if cut == "Cont" else cut] / count
     return total
 
 
@@ -56,8 +56,9 @@ def sheet(metal, length, width):
     return RESISTANCE[metal] * length / width if width > 0 else math.inf
 
 
-def finger(metal, current, width, low, high, amps):
-    """the resistance that dissipates in a finger what its current profile does, current(y) in mA"""
+def finger(metal, current, width, low, high, total):
+    """the resistance that dissipates in a finger what its current profile current(y) does, for a total current
+    in the same unit"""
     power = 0.0
     steps = max(1, math.ceil((high - low) / STEP_UM))
     step = (high - low) / steps
@@ -69,7 +70,7 @@ def finger(metal, current, width, low, high, amps):
             if wide <= 0:
                 return math.inf
             power += flow * flow * RESISTANCE[metal] * step / wide
-    return power / (amps * amps)
+    return power / (total * total)
 
 
 def strips_resistance(side, net):
