@@ -34,16 +34,17 @@ proc SR {layer k half u1 u2} {
 
 top_cell fuse_pair
 
-# both program devices in one row of 28 fingers, which shares the middle
-# source strip and keeps one thick-oxide area over both
-# the generator centres the cell on its bounding box, which holds the top gate
-# contacts only, so Activ starts 0.095 um below the origin plus 5 um
+# devices
+# Both program devices are one row of 28 fingers, which shares the middle
+# source strip and keeps one thick-oxide area over both. The generator centres
+# the row on a bounding box that holds its top gate contacts, so its origin
+# lies 5.095 um above the bottom of Activ.
 DEV MP sg13_hv_nmos $PROG $XM [uy 5.095]
 DEV MRT sg13_hv_nmos $READ $XC $YR
 DEV MRC sg13_hv_nmos $READ [MX $XC] $YR
 
-# strips: even ones are PS, odd ones NT (true) or NC (complement)
-# Metal1 to Metal4 run along every strip with two cut columns on each level;
+# strips and bands
+# Even strips are PS, odd ones NT (true) or NC (complement). Metal1 to Metal4 run along every strip with two cut columns on each level;
 # Metal5 lies in bands across the row, PS, drain, PS, drain from the bottom,
 # and each strip's Metal4 takes Via4 only under a band of its own net. The
 # inner bands end 0.32 um inside their TopMetal1 teeth, which shortens the run
@@ -81,11 +82,7 @@ foreach {band u1 u2} $BANDS {
 # PS takes the bottom strap and the upper PS tooth, joined by a spine on the
 # centre line; each drain takes its lower tooth and the top plate, joined by a
 # spine at the cell's edge. Teeth and spines are 3 um wide.
-set tm [dict create s1 {-3.7 -0.7} d1 {0.94 3.94} s2 {5.58 8.58} d2 {10.22}]
-lassign [dict get $tm s1] s1a s1b
-lassign [dict get $tm d1] d1a d1b
-lassign [dict get $tm s2] s2a s2b
-set d2a [dict get $tm d2]
+lassign {-3.7 -0.7 0.94 3.94 5.58 8.58 10.22} s1a s1b d1a d1b s2a s2b d2a
 PIN PS m6 0.82 [uy $s1a] [expr {$W - 0.82}] [uy $s1b]
 R m6 [expr {$XM - 1.5}] [uy $s1b] [expr {$XM + 1.5}] [uy $s2a]
 R m6 5.46 [uy $s2a] [MX 5.46] [uy $s2b]
