@@ -11,28 +11,27 @@ v_fsource_set fsource_set 0 pwl(0 0 0.2u 0 0.3u {fsource} 1.2u {fsource} 1.21u {
 v_a_0 pin_a_0 0 0
 v_a_1 pin_a_1 0 0
 v_a_2 pin_a_2 0 0
-v_din pin_din 0 {vdd}
+v_din pin_din 0 pwl(0 0 0.5u 0 0.50015u {vdd})
 v_pgm pin_pgm 0 pwl(0 0 1u 0 1.00015u {vdd} 1.6u {vdd} 1.60015u 0)
 v_margin pin_margin 0 0
 v_rwl pin_rwl 0 0
 v_strobe pin_strobe 0 0
 
-* links, metered, through the FSOURCE strap and the drawn path to the drains
+* links through the FSOURCE strap and the drawn path to the drains, metered by the feed's own
+* current: with 0 V ammeters in series, the operating point failed at ff_cold and sf_cold
 .include program_feed.sp
-v_amm_t fsource ft_feed 0
-r_path_t ft_feed ft {r_feed}
-v_amm_c fsource fc_feed 0
-r_path_c fc_feed fc {r_feed}
+r_path_t fsource ft {r_feed}
+r_path_c fsource fc {r_feed}
 
-.save i(v_amm_t) i(v_amm_c) i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource) v(vpg) v(pd)
+.save @r_path_t[i] @r_path_c[i] i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource) v(vpg) v(pd)
 .tran 1n 2.5u 0 1n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-let i_link = i(v_amm_t)
-let i_other = i(v_amm_c)
+let i_link = @r_path_t[i]
+let i_other = @r_path_c[i]
 let i_limiter_fsource = i(v_amm_limiter_fsource)
 let i_limiter_vdd = i(v_amm_limiter_vdd)
 let fsource = v(fsource)
