@@ -13,6 +13,7 @@ all: netlists rtl benches layout
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/extract.mk
 
 BENCH_PINS := blank_screen patterns read_normal read_current program fsource_read supply_order
 
