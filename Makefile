@@ -52,9 +52,10 @@ read: all
 signoff: all
 	signoff run signoff/ditfusetrim.toml
 
-# the record of bench CPU times, from the logs of the last whole sign-off run
+# the record of bench CPU times, from the logs of the last whole sign-off run and, in TIME_REPORT,
+# what /usr/bin/time -v wrote for the whole .ci/run
 cpu-time:
-	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst
+	python3 scripts/cpu_time.py build/signoff/ditfusetrim "$(RUN)" doc/cpu_time.rst $(TIME_REPORT)
 
 # the datasheet's plots and table of characteristics, from the last whole sign-off run
 plots:

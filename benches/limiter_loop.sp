@@ -23,6 +23,9 @@ x_rows_ps ps 0 cparasitic C=920f
 x_wire_vpg vpg 0 cparasitic C=100f
 x_wire_ps ps 0 cparasitic C=150f
 
+* the shifter's latch set as IN gives it, because the operating point can settle in either state
+.nodeset v(xshift_t.latb)=0 v(pd_drive)=2.2
+
 * loop broken at the program gate; a second column's gate loads the shifter as the real one does
 l_break pd_drive pd 1g
 c_inject inject pd 1
@@ -30,6 +33,10 @@ v_inject inject 0 dc 0 ac 1
 xload ft_load fc_load pd_drive 0 0 0 vdd vdd vdd vdd 0 0 0 0 0 0 nref dout_load vdd 0 bl_load blb_load 0 column
 r_path_load fsource ft_load {r_feed}
 r_path_load_c fsource fc_load {r_feed}
+
+* 1 Gohm from every node to VSS in place of the sign-off's 1 Tohm: with 1 Tohm the operating point
+* failed at ss_cold and 3.0 V on the extracted column, and 1 Gohm is 3000 times VPG's own resistance
+.options rshunt=1e9
 
 .control
 op

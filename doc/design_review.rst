@@ -302,7 +302,7 @@ on fast FSOURCE edges, found the cases below on the program side.
        PS, and the project's layout checks join VSS, PS, FT and FC through metals and cuts
        alone.
      - program (rows program_current and program_peak) and limiter; the layout check's row
-       metal_open_nets in signoff/column.toml, with a hand-made case of a broken VSS join in
+       metal_joins in signoff/column.toml, with a hand-made case of a broken VSS join in
        tests/cases/layout_rules that must fail.
    * - The whole sign-off took about 207 CPU-min of user time, about 105 minutes on a 2-core
        machine against CI's 120, with new benches to come.

@@ -392,7 +392,7 @@ class Latch:
             "v_sae sae 0 {vdd}", "v_pre pre 0 0", "v_pval pval 0 0",
             f"v_drain_a split_xa 0 {drain:.4f}", f"v_drain_b split_xb 0 {drain:.4f}",
             "h_drain_a meter_a 0 v_drain_a 1k", "h_drain_b meter_b 0 v_drain_b 1k",
-            "xdut 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 sae pre pval 0 dout vdd 0 inp inn split_xa split_xb column_split",
+            "xdut 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 sae pre pval 0 dout vdd 0 inp inn 0 split_xa split_xb column_split",
             "xload dload dout vdd 0 sg13g2_inv_1",
             ".options sparse",
             ".control", "op", "let drain_current = abs(i(v_drain_a))", "print drain_current",

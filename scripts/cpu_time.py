@@ -6,7 +6,10 @@ the deck. A run of a deck bench has one log, run.log. A command bench (margin_re
 latch_offset) runs many decks under a few names, and benches/ngspice_run.py copies the
 line of each into the run folder's ngspice_times.txt; its time is their sum.
 
-    python3 scripts/cpu_time.py build/signoff/ditfusetrim "the run's name" doc/cpu_time.rst
+    python3 scripts/cpu_time.py build/signoff/ditfusetrim "the run's name" doc/cpu_time.rst [TIME_REPORT]
+
+TIME_REPORT is what `/usr/bin/time -v` wrote for the whole .ci/run, whose user time is held to
+the budget of the whole run.
 """
 
 import re
@@ -19,16 +22,16 @@ MARK = "Total analysis time"
 TIMES = "ngspice_times.txt"
 
 
-# CPU-min of each bench over a whole sign-off run of every configuration. 30 minutes of .ci/run
-# on 8 cores hold about 231 CPU-min, and these budgets come to more (see the record).
+# CPU-min of ngspice analysis of each bench over a whole sign-off run of the array's configuration
 BUDGET = {
     "patterns": 70.0,
     "margin_read": 35.0,
     "read_normal": 30.0,
-    "fsource_read": 25.0,
+    "fsource_read": 10.0,
     "margin_window": 20.0,
     "blank_screen": 18.0,
-    "supply_order": 18.0,
+    "supply_order": 10.0,
+    "limiter": 13.0,
     "latch_offset": 13.0,
     "latch_late": 5.0,
     "program": 3.0,
@@ -37,7 +40,14 @@ BUDGET = {
     "margin_dc": 1.5,
     "column_dc": 1.0,
     "shifter": 1.0,
+    "limiter_loop": 1.0,
 }
+
+
+# CPU-min of user time of the whole .ci/run, every configuration together
+WHOLE_RUN_BUDGET = 200.0
+USER_TIME = re.compile(r"^\s*User time \(seconds\): (\S+)\s*$", re.M)
+WALL_TIME = re.compile(r"^\s*Elapsed \(wall clock\) time \(h:mm:ss or m:ss\): (\S+)\s*$", re.M)
 
 
 # benches that run no ngspice, whose CPU time the record leaves out
@@ -92,6 +102,22 @@ def bench_runs(spec):
     return rows
 
 
+def whole_run(text):
+    """(user seconds, wall seconds) of a `/usr/bin/time -v` report; a missing or garbled line fails."""
+    user, wall = USER_TIME.findall(text), WALL_TIME.findall(text)
+    if len(user) != 1 or len(wall) != 1:
+        raise NoTime("the time report needs one user time and one wall clock time")
+    try:
+        user_seconds = float(user[0])
+        parts = [float(part) for part in wall[0].split(":")]
+    except ValueError as error:
+        raise NoTime(f"the time report holds {user[0]!r} and {wall[0]!r}") from error
+    if len(parts) not in (2, 3) or user_seconds < 0 or min(parts) < 0:
+        raise NoTime(f"the time report holds {user[0]!r} and {wall[0]!r}")
+    wall_seconds = sum(part * 60 ** power for power, part in enumerate(reversed(parts)))
+    return user_seconds, wall_seconds
+
+
 def minutes(seconds):
     return f"{seconds / 60:.2f}"
 
@@ -111,7 +137,7 @@ def budget_cell(bench, seconds):
     return f"{BUDGET[bench]:.1f}" + (" (over)" if seconds / 60 > BUDGET[bench] else "")
 
 
-def document(rows, run_name):
+def document(rows, run_name, whole=None):
     totals = {}
     for bench, _, seconds, _ in rows:
         count, total, largest = totals.get(bench, (0, 0.0, 0.0))
@@ -136,6 +162,7 @@ def document(rows, run_name):
         *textwrap.wrap("Not in the record, because ngspice does not run in them: "
                        + ", ".join(f"{bench} ({tool})" for bench, tool in sorted(OTHER_TOOLS.items())) + ".", 92),
         "",
+        *whole_run_lines(whole),
         "Every run",
         "---------",
         "",
@@ -146,13 +173,24 @@ def document(rows, run_name):
     return "\n".join(lines)
 
 
+def whole_run_lines(whole):
+    if whole is None:
+        return []
+    user, wall = whole
+    verdict = "within" if user / 60 <= WHOLE_RUN_BUDGET else "over"
+    return [*textwrap.wrap(f"The whole .ci/run took {minutes(user)} CPU-min of user time and {minutes(wall)} min of "
+                           f"wall time, {verdict} its budget of {WHOLE_RUN_BUDGET:.0f} CPU-min of user time "
+                           "(/usr/bin/time -v of the run).", 92), ""]
+
+
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         raise SystemExit(__doc__)
     folder, run_name, out = Path(argv[1]), argv[2].strip(), Path(argv[3])
     if not run_name:
         raise SystemExit("name the sign-off run that the logs are from")
-    text = document(bench_runs(folder / "spec"), run_name)
+    whole = whole_run(Path(argv[4]).read_text()) if len(argv) == 5 else None
+    text = document(bench_runs(folder / "spec"), run_name, whole)
     out.write_text(text)
 
 

@@ -93,3 +93,30 @@ def test_budget_cell_marks_a_bench_over_its_budget():
     assert cpu_time.budget_cell("patterns", 60 * budget * 0.9) == f"{budget:.1f}"
     assert cpu_time.budget_cell("patterns", 60 * budget * 1.1) == f"{budget:.1f} (over)"
     assert cpu_time.budget_cell("nobench", 1.0) == "none"
+
+
+TIME_REPORT = """\tCommand being timed: "bash .ci/run"
+\tUser time (seconds): 11400.50
+\tSystem time (seconds): 120.00
+\tElapsed (wall clock) time (h:mm:ss or m:ss): 31:12.40
+"""
+
+
+def test_whole_run_reads_user_and_wall_time():
+    user, wall = cpu_time.whole_run(TIME_REPORT)
+    assert user == pytest.approx(11400.5)
+    assert wall == pytest.approx(31 * 60 + 12.4)
+    assert cpu_time.whole_run(TIME_REPORT.replace("31:12.40", "1:02:03"))[1] == pytest.approx(3723)
+
+
+@pytest.mark.parametrize("text", ["", TIME_REPORT.replace("User time", "Usr time"), TIME_REPORT.replace("11400.50", "lots"),
+                                  TIME_REPORT + TIME_REPORT, TIME_REPORT.replace("31:12.40", "31")])
+def test_whole_run_refuses_a_missing_or_garbled_report(text):
+    with pytest.raises(cpu_time.NoTime):
+        cpu_time.whole_run(text)
+
+
+def test_whole_run_line_says_over_or_within():
+    assert "within its budget" in " ".join(cpu_time.whole_run_lines((199.0 * 60, 1800.0)))
+    assert "over its budget" in " ".join(cpu_time.whole_run_lines((201.0 * 60, 1800.0)))
+    assert cpu_time.whole_run_lines(None) == []

@@ -126,12 +126,12 @@ whole sign-off.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and the column |
+| xschem | leaf schematics (the program current limiter among them) and the column |
 | layout | Magic scripts that draw fuse_pair, bl_load, sense_latch and the column |
 | spice | the 1 by 8 array and the macro |
 | rtl | efuse_ctrl and the program-and-verify sequencer fuse_sequencer in SystemVerilog |
-| scripts | synthesis script, the writer of the control logic's SPICE netlist, the layout rule checks, the layout plot and the writers of the CPU and spread records |
-| benches | ngspice benches, the Python that measures them, and the sequencer's Icarus testbench with its model of the array |
+| scripts | synthesis script, the writer of the control logic's SPICE netlist, the layout rule checks, the program path's resistances, the merged-finger extraction, the layout plot and the writers of the CPU and spread records |
+| benches | ngspice benches on the array and on a one-column rig, the Python that measures them, and the sequencer's Icarus testbench with its model of the array |
 | flow | the OpenROAD flow script, configuration and constraints of fuse_sequencer, and the bench that reads its reports |
 | signoff | sign-off configurations (the array, and the drawn column alone), locked limits, open items and the records run outside CI |
 | doc | datasheet, design review, sequencer and read timing, column layout, corner crossings, threshold spread, CPU times and design failure notes |
