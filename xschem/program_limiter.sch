@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {sense, about 3.6 ohm: 120 mV at 33 mA;
-rppd tracks the reference resistors
-and drifts 170 ppm/K} -60 -110 0 0 0.15 0.15 {}
+T {sense, about 3.7 ohm: 120 mV at 33 mA;
+rppd, the tightest of the kit's resistors
+over its corners, drifts 170 ppm/K} -60 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RS w=104e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=PS}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1580 1500 0 0 {name=l110 lab=BUP}
 C {lab_pin.sym} 1620 1530 0 0 {name=l111 lab=VPG}
 C {lab_pin.sym} 1620 1500 0 0 {name=l112 lab=FSOURCE}
 T {compensation, about 1.4 pF: the loop's
-dominant pole, 67 degrees at ff_cold} 1940 1390 0 0 0.15 0.15 {}
+dominant pole, 68 degrees at ff_cold} 1940 1390 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1500 0 0 {name=CL model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 0 {name=l113 lab=VPG}
 C {lab_pin.sym} 2000 1530 0 0 {name=l114 lab=VSS}
