@@ -56,3 +56,26 @@ ss_cold_rlow, leaves the normal read's 2 ns strobe little room for 10 mV; the no
 itself, with a split of tens of mV, read every bit correctly at every crossing. The margin threshold's DC
 crossing stays within 2.91 to 3.54 kohm, inside the range of the five corners, so the
 passives' corners move it no further than the sign-off corners do.
+
+Program current limiter
+-----------------------
+
+The limiter's benches were run at the same crossings on 2026-12-25 with `signoff sim
+signoff/records/crossings.toml limiter limiter_loop` on a tree equal to commit effa226 (the
+redrawn column extracted by Magic, the limiter and the other blocks from their schematics).
+The table above comes from the earlier run on the first drawn column and was not run again
+for the redrawn one.
+
+========================  ======  ============  ==========  =============  ============  =======
+figure, FSOURCE 3.0/3.6   tt      ss_cold_high  ff_hot_low  ff_cold_rhigh  ss_cold_rlow  fs_cold
+========================  ======  ============  ==========  =============  ============  =======
+least link current, mA    31.3    32.2          30.2        32.2           30.3          28.4
+largest link current, mA  38.5    35.9          39.9        34.5           38.1          34.1
+settling, ns              18.3    16.7          19.0        15.8           17.4          16.1
+phase margin, degrees     75.4    69.9          82.7        66.4           82.6          70.4
+========================  ======  ============  ==========  =============  ============  =======
+
+Each figure is the worst of the two FSOURCE levels. The window of 25 to 40 mA, the 20 ns of
+settling and the 60 degrees hold at every crossing. The largest current, 39.9 mA at
+ff_hot_low with FSOURCE at 3.6 V, is the highest of the whole record and lies 0.3 % below
+the window's top; it is reached just after FSOURCE steps back up by 0.3 V during the pulse.

@@ -150,13 +150,15 @@ across it with VDD/10 from a divider of ten equal rhigh units, and sets the leve
 which every level shifter's output stage runs, so the selected program gate rises to VPG and
 not to FSOURCE. The limit is therefore 0.1 VDD over the sense resistance, about 32 mA at tt.
 Its spread over the corners follows VDD and the rppd sheet, about 0.81 to 1.24 of its
-typical value, which the window of 25 to 40 mA holds.
+typical value, which the window of 25 to 40 mA holds with little room: in the whole run
+the least current was 25.6 mA at ss_hot and the largest 39.2 mA at ff_cold. A reference
+that does not follow VDD would widen that room.
 
 VPG has a single high-impedance node with its compensation capacitor of about 1.4 pF, so the
 loop has one dominant pole. Between pulses nothing flows through the sense resistor, VPG
 rises to FSOURCE, and a pulse starts with the program gate at FSOURCE. The link current then
 overshoots for a few ns, by at most the figure of the peak row, before the loop pulls VPG
-down to its regulated level of about 2.0 to 2.3 V.
+down to its regulated level, about 2.0 to 2.3 V over the corners in the limiter bench's runs.
 
 The limiter enables itself when FSOURCE passes about 1.4 to 1.8 V, sensed by a divider of
 about 1 Mohm, and VDD is present. While it is disabled, or while VDD is missing, VPG is held
@@ -177,18 +179,20 @@ Draw from FSOURCE and from VDD, FSOURCE at VSS      1 uA max
 
 Each limit holds at every corner with FSOURCE at 3.0 and at 3.6 V, and the current window
 also holds through a 0.3 V step of FSOURCE in 10 ns during the pulse. The figures are in
-the table of electrical characteristics.
+the table of electrical characteristics, and the limiter's at the corner crossings in the
+record Corner crossings.
 
 Electrical characteristics
 --------------------------
 
 Every row of the sign-off with its limit and its worst figure in the whole sign-off of
-.ci/run on a clean clone of 8898975 (2026-12-25), which ended SIGNOFF PASS. In the
-status column, "on the schematic" says that some block of the bench was simulated from its
-schematic; the column was simulated from its extracted layout in every bench of the array,
-and the other blocks (level shifters, supply guard, reference leg and the control logic on
-kit cells) from their schematics. The model rows come from the read model, the sequencer
-and routing rows from Icarus Verilog and the OpenROAD flow. Every row was met in that run.
+.ci/run on a clean clone of effa226 (2026-12-25). In the status column, "on the schematic"
+says that some block of the bench was simulated from its schematic; the column was
+simulated from its extracted layout, with its parallel fingers merged, in every bench of the
+array and the one-column rig, and the other blocks (level shifters, supply guard, current
+limiter, reference leg and the control logic on kit cells) from their schematics. The model
+rows come from the read model, the sequencer and routing rows from Icarus Verilog and the
+OpenROAD flow. Every row was met in that run.
 
 .. include:: characteristics.rst
 
