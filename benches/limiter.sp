@@ -23,7 +23,7 @@ v_strobe pin_strobe 0 0
 r_path_t fsource ft {r_feed}
 r_path_c fsource fc {r_feed}
 
-.save @r_path_t[i] @r_path_c[i] i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource) v(vpg) v(pd)
+.save @r_path_t[i] @r_path_c[i] i(v_amm_limiter_fsource) i(v_amm_limiter_vdd) v(fsource)
 .tran 1n 2.5u 0 1n
 
 .control

@@ -36,10 +36,9 @@ def settle_time(table, low, high, start=PULSE[0], end=PULSE[1]):
     return last_out - start
 
 
-def start_time(table):
-    """Time from FSOURCE's rise until the limiter draws 90 % of its idle current from FSOURCE."""
-    idle = window(table, "i_limiter_fsource", *IDLE)
-    level = START_SHARE * sum(idle) / len(idle)
+def start_time(table, idle):
+    """Time from FSOURCE's rise until the limiter draws 90 % of idle, its mean idle draw from FSOURCE."""
+    level = START_SHARE * idle
     if level <= 0:
         raise MeasureError("the limiter draws no idle current from FSOURCE")
     for time, value in zip(table["time"], vector(table, "i_limiter_fsource")):
@@ -51,15 +50,16 @@ def start_time(table):
 def figures(table, low, high):
     regulated = window(table, "i_link", PULSE[0] + SETTLED_AFTER, PULSE[1])
     pulse = window(table, "i_link", *PULSE)
-    idle = window(table, "i_limiter_fsource", *IDLE)
+    draw = window(table, "i_limiter_fsource", *IDLE)
+    idle = sum(draw) / len(draw)
     return {
         "i_link_low_ma": 1e3 * min(regulated),
         "i_link_high_ma": 1e3 * max(regulated),
         "i_link_peak_ma": 1e3 * max(pulse),
         "i_other_link_ma": 1e3 * max(abs(value) for value in window(table, "i_other", *PULSE)),
         "settle_ns": 1e9 * settle_time(table, low, high),
-        "start_ns": 1e9 * start_time(table),
-        "idle_fsource_ua": 1e6 * sum(idle) / len(idle),
+        "start_ns": 1e9 * start_time(table, idle),
+        "idle_fsource_ua": 1e6 * idle,
         "off_fsource_ua": 1e6 * max(abs(value) for value in window(table, "i_limiter_fsource", *OFF)),
         "off_vdd_ua": 1e6 * max(abs(value) for value in window(table, "i_limiter_vdd", *OFF)),
     }
